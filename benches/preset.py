@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# preset.py  preset release on transistors at typical
+# ---------------------------------------------------------------------------
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import spicerun                    # noqa: E402
+from measure import MeasureError                # noqa: E402
+from measure.preset import first_pulse_ps, samples_in_band   # noqa: E402
+from measure.waveform import falling_edges, read_wrdata, rising_edges  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ---------------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------------
+VDD           = 0.7
+T_REF         = 4e-9
+T_CLK         = T_REF / 24
+T_STEP        = T_CLK / 50
+CYCLES        = 17
+START_OFFSET  = 0.15
+PULSE_LIMIT   = 300.0
+SAMPLE_LEAD   = 100e-12
+BLOCKS        = ["bias", "pfd", "pump", "loop_filter", "window_comp", "div23", "divider"]
+LOGIC_OUTPUTS = ("band4 band3 band2 band1 band0 code4 code3 code2 code1 code0 "
+                 "n4 n3 n2 n1 n0 pfd_rst div_rst preset lock").split()
+
+
+def buffers(names):
+    return "\n".join(f"Xb{name} 0 vdd l{name} {name} HB1xp67_ASAP7_75t_L" for name in names)
+
+
+def deck(kit):
+    vmid = VDD / 2
+    used = [name for name in LOGIC_OUTPUTS if not name.startswith("band") and name != "lock"]
+    blocks = "\n".join(f".include {ROOT / 'spice' / block}.sp" for block in BLOCKS)
+    saved = "v(ref) v(fb) v(up) v(dn) v(vc1) v(above) v(below) v(preset) v(div_rst) v(pfd_rst)"
+    return f"""achtileclock preset release
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.temp 25
+.param vdd={VDD} rscale=1.0 cscale=1.0 cwire=1.5e-16 sigma_vt=0.015
+.include {kit}
+{blocks}
+vdd  vdd  0 {VDD}
+vdrv vdrv 0 {VDD}
+ib   vdrv ibias 10u
+vrstn rstn 0 PWL(0 0 2e-9 0 2.02e-9 {VDD})
+
+* reference and oscillator stand-in through kit buffers
+vref refsrc 0 PULSE(0 {VDD} 1e-9 20e-12 20e-12 {T_REF / 2 - 20e-12:.4e} {T_REF:.4e})
+Rref refsrc refin 100
+Xrefbuf 0 vdrv refin ref BUFx2_ASAP7_75t_L
+vclk clksrc 0 PULSE(0 {VDD} 0.31e-9 15e-12 15e-12 {T_CLK / 2 - 15e-12:.5e} {T_CLK:.5e})
+Rclk clksrc clkin 100
+Xclkbuf 0 vdrv clkin clk BUFx2_ASAP7_75t_L
+
+* blocks
+{buffers(used)}
+Xbias   ibias nbias pbias vdd 0 bias
+Xpfd    ref fb pfd_rst up upb dn dnb vdd 0 pfd
+Xpump   up upb dn dnb code4 code3 code2 code1 code0 nbias vctrl vdd 0 pump
+Xfilter vctrl vc1 preset vmid vdd 0 loop_filter
+Xwindow vc1 ref vmid above below vdd 0 window_comp
+Xdiv    clk n4 n3 n2 n1 n0 div_rst fb vdd 0 divider
+Rpbias  pbias vdd 1meg
+
+* logic
+Abridge_in [ref rstn above below fb] [dref drstn dabove dbelow dfb] bridge_in
+Alogic [dref drstn dabove dbelow dfb] [{' '.join('d' + name for name in LOGIC_OUTPUTS)}] logic
+Abridge_out [{' '.join('d' + name for name in LOGIC_OUTPUTS)}] [{' '.join('l' + name for name in LOGIC_OUTPUTS)}] bridge_out
+.model bridge_in  adc_bridge in_low={vmid} in_high={vmid} rise_delay=1e-12 fall_delay=1e-12
+.model bridge_out dac_bridge out_low=0 out_high={VDD} out_undef={vmid} input_load=1e-15 t_rise=10e-12 t_fall=10e-12
+.model logic d_cosim simulation="ivlng" sim_args=["preset_logic.vvp"] delay=1e-12
+{chr(10).join(f"Rl{name} l{name} 0 1meg" for name in LOGIC_OUTPUTS if name.startswith("band") or name == "lock")}
+
+.ic v(vc1)={vmid + START_OFFSET} v(vctrl)={vmid + START_OFFSET}
+.options method=trap
+.control
+save {saved}
+tran {T_STEP:.4e} {CYCLES * T_REF:.4e} 0 {T_STEP:.4e}
+wrdata preset.dat {saved}
+echo SIMULATION DONE
+.endc
+.end
+"""
+
+
+def main(folder):
+    folder = spicerun.prepare(folder)
+    kit = spicerun.kit_cells(folder)
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-DWARM_BAND=16", "-DPRESET_WRITE", "-s", "loop_logic",
+                    "-o", "preset_logic.vvp", str(ROOT / "benches/loop/loop_logic.sv")] + sources,
+                   cwd=folder, check=True)
+    seconds = spicerun.run(folder, "preset.sp", deck(kit))
+
+    table = read_wrdata(folder / "preset.dat")
+    t = table["time"]
+    presets = falling_edges(t, table["v(preset)"], VDD / 2)
+    if len(presets) == 0:
+        raise MeasureError("preset never ended")
+    released = falling_edges(t, table["v(pfd_rst)"], VDD / 2)
+    released = released[released > presets[-1]]
+    if len(released) == 0:
+        raise MeasureError("the PFD was not released after the preset")
+    pulse = first_pulse_ps(t, table["v(up)"], table["v(dn)"], VDD / 2, released[0])
+    ref_edges = rising_edges(t, table["v(ref)"], VDD / 2)
+    sample_times = [edge - SAMPLE_LEAD for edge in ref_edges if edge > presets[-1] + T_REF / 2][:3]
+    in_band = samples_in_band(t, table["v(above)"], table["v(below)"], sample_times, VDD / 2)
+
+    print(f"first_pulse_ps = {pulse:.1f}")
+    print(f"samples_in_band = {in_band}")
+    print(f"cpu_s = {seconds:.1f}")
+    failed = []
+    if pulse >= PULSE_LIMIT:
+        failed.append(f"first pump pulse {pulse:.1f} ps is not under {PULSE_LIMIT:.0f} ps")
+    if in_band < 3:
+        failed.append(f"{3 - in_band} of the first three samples out of band")
+    for reason in failed:
+        print(f"preset release: {reason}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/preset"))
+    except (spicerun.SimulationError, MeasureError, subprocess.CalledProcessError) as error:
+        print(f"preset bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,86 @@
+# ---------------------------------------------------------------------------
+# spicerun.py  ngspice runs for the command benches
+# ---------------------------------------------------------------------------
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_from_environment():
+    names = ["HEADER", "NETLIST", "DIR", "VDD", "TEMP", "RSCALE", "CSCALE",
+             "CWIRE", "SIGMA_VT", "CORNER", "PROCESS"]
+    missing = [name for name in names if not os.environ.get("SIGNOFF_" + name)]
+    if missing:
+        raise SimulationError("sign-off environment lacks " + ", ".join("SIGNOFF_" + m for m in missing))
+    corner = {name.lower(): os.environ["SIGNOFF_" + name] for name in names}
+    for name in ["vdd", "temp", "rscale", "cscale", "cwire", "sigma_vt"]:
+        corner[name] = float(corner[name])
+    corner["seed"] = os.environ.get("SIGNOFF_SEED") or "1"
+    return corner
+
+
+def prepare(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set ngbehavior=hsa\n"
+        "set num_threads=1\n"
+        f"osdi {OSDI}\n")
+    return folder
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(folder, deck_name, text, end_marker="SIMULATION DONE"):
+    """Run one batch deck; its control block must echo end_marker last."""
+    folder = prepare(folder)
+    deck = folder / deck_name
+    deck.write_text(text)
+    log = deck.with_suffix(".log")
+    before = child_cpu_seconds()
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT).returncode
+    seconds = child_cpu_seconds() - before
+    output = log.read_text(errors="replace")
+
+    # ngspice can abort and still exit 0
+    if status != 0 or end_marker not in output:
+        tail = "\n".join(output.splitlines()[-15:])
+        raise SimulationError(f"{deck} failed (exit {status}):\n{tail}")
+    for line in output.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "timestep too small" in lowered:
+            raise SimulationError(f"{deck}: {line.strip()}")
+    return seconds
+
+
+def kit_cells(folder):
+    """The kit's LVT cell netlist, renamed for the OSDI model, for own runs.
+
+    The sign-off supplies kit cells to its benches; a check run outside it
+    (make test) builds its own copy here. Devices get the N prefix that OSDI
+    instances need, and W goes because BSIM-CMG takes nfin instead.
+    """
+    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_L.sp"
+    if not source.is_file():
+        raise SimulationError(f"missing kit netlist {source}")
+    target = Path(folder) / "asap7sc7p5t_28_L.ngspice.sp"
+    lines = []
+    for line in source.read_text().splitlines():
+        if line[:1] in ("M", "m"):
+            line = "N" + re.sub(r"\s[Ww]=\S+", "", line)
+        lines.append(line)
+    target.write_text("\n".join(lines) + "\n")
+    return target
