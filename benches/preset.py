@@ -21,9 +21,10 @@ ROOT = Path(__file__).resolve().parent.parent
 VDD           = 0.7
 T_REF         = 4e-9
 T_CLK         = T_REF / 24
-T_STEP        = T_CLK / 50
+T_STEP        = 2.5e-12
 CYCLES        = 17
 START_OFFSET  = 0.15
+CLOCK_START   = 40.31e-9
 PULSE_LIMIT   = 300.0
 SAMPLE_LEAD   = 100e-12
 BLOCKS        = ["bias", "pfd", "pump", "loop_filter", "window_comp", "div23", "divider"]
@@ -51,13 +52,19 @@ vdrv vdrv 0 {VDD}
 ib   vdrv ibias 10u
 vrstn rstn 0 PWL(0 0 2e-9 0 2.02e-9 {VDD})
 
-* reference and oscillator stand-in through kit buffers
+* reference through a kit buffer
 vref refsrc 0 PULSE(0 {VDD} 1e-9 20e-12 20e-12 {T_REF / 2 - 20e-12:.4e} {T_REF:.4e})
 Rref refsrc refin 100
 Xrefbuf 0 vdrv refin ref BUFx2_ASAP7_75t_L
-vclk clksrc 0 PULSE(0 {VDD} 0.31e-9 15e-12 15e-12 {T_CLK / 2 - 15e-12:.5e} {T_CLK:.5e})
+* The divider is held until its release near 45 ns, so the 6 GHz source
+* starts at 40 ns. Every step of it before then would only cost time. Two
+* inverters sized as the ring's output stage stand in for the ring.
+vclk clksrc 0 PULSE(0 {VDD} {CLOCK_START:.4e} 15e-12 15e-12 {T_CLK / 2 - 15e-12:.5e} {T_CLK:.5e})
 Rclk clksrc clkin 100
-Xclkbuf 0 vdrv clkin clk BUFx2_ASAP7_75t_L
+Nclk1n clkm clkin 0    0    nmos_lvt l=20n nfin=2
+Nclk1p clkm clkin vdrv vdrv pmos_lvt l=20n nfin=2
+Nclk2n clk  clkm  0    0    nmos_lvt l=20n nfin=3
+Nclk2p clk  clkm  vdrv vdrv pmos_lvt l=20n nfin=3
 
 * blocks
 {buffers(used)}
@@ -79,10 +86,12 @@ Abridge_out [{' '.join('d' + name for name in LOGIC_OUTPUTS)}] [{' '.join('l' + 
 {chr(10).join(f"Rl{name} l{name} 0 1meg" for name in LOGIC_OUTPUTS if name.startswith("band") or name == "lock")}
 
 .ic v(vc1)={vmid + START_OFFSET} v(vctrl)={vmid + START_OFFSET}
-.options method=trap
+.options method=trap xmu=0.45
 .control
+set wr_singlescale
+set wr_vecnames
 save {saved}
-tran {T_STEP:.4e} {CYCLES * T_REF:.4e} 0 {T_STEP:.4e}
+tran {T_STEP / 5:.4e} {CYCLES * T_REF:.4e} 0 {T_STEP:.4e}
 wrdata preset.dat {saved}
 echo SIMULATION DONE
 .endc

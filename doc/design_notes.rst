@@ -1,0 +1,101 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst  design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+===================================
+achtileclock design failure notes
+===================================
+
+1. Oscillator
+=============
+
+1.1 Ring supply far off at first sizing
+---------------------------------------
+
+The first ring of 192 fins a device, fed 1.2 mA, needed a 1.4 V supply to
+reach its frequency. The devices were resized from the measured current a
+fin, for a ring supply near 0.36 V at 6 GHz (0.364 V measured at typical).
+
+1.2 Bands moved with the corner
+-------------------------------
+
+Stage loads made of MOS channel capacitance follow Vt and vdd, and moved the
+frequency a unit of current by +27 % at slow and -21 % at fast. They were
+replaced by capacitors scaled by cscale, which leaves about -8 % and +10 %
+near the top band.
+
+1.3 No clock at fast, band 0
+----------------------------
+
+The first level restorer was a ratioed inverter gated by a ring node. At the
+fast corner and -40 C the ring supply at band 0 is 0.29 V, below its trip
+point, and clk never switched. The ring node is now coupled through 10 fF into
+an inverter that biases itself at its own trip point.
+
+1.4 Start-up abort of the oscillator runs
+-----------------------------------------
+
+A maximum step of 8.5 ps (a fiftieth of a 2 GHz period) stopped with
+"timestep too small" on ibias. The oscillator runs use 2.5 ps or less.
+
+2. Divider
+==========
+
+2.1 Charge sharing in the TSPC flip-flops
+-----------------------------------------
+
+With the clocked device at the supply end of each stack, the series nodes
+inside the stack were charged in one phase and shared onto the floating
+output in the next. The first-stage node rose to 0.38 V while it should have
+stayed low, and the outputs stopped between the rails, so the cell divided by
+3 where it should have divided by 2. The clocked device now sits next to the
+output node in every stage, which isolates the stack while the node floats.
+
+2.2 Clock coupling into the first stage
+---------------------------------------
+
+The first-stage node of each flip-flop floats while the clock is high, and the
+rising clock coupled about 0.25 V into it through the clocked pmos. The second
+stage then discharged part way and the cell output stalled near 0.5 V. A
+1 fF capacitor on each first-stage node keeps the step under 50 mV.
+
+2.3 Operating point with the ring driving the divider
+-----------------------------------------------------
+
+At the operating point the ring sits at its metastable point, so clk is at
+mid-supply and every TSPC stage conducts from both sides. ngspice found no
+operating point. The benches now set clk to 0 by .ic, next to the ring kick.
+
+2.4 First output depends on N
+-----------------------------
+
+From a fixed reset state the first output of a Vaucher chain does not come
+after N input cycles for every N, because the swallowed cycles fall at places
+that depend on the ratio bits. The reset state was chosen (every state bit 0
+except the last cell's output) so that the first fb edge comes after 24 input
+cycles with n4 set and 16 with n4 clear. N = 24 is aligned, which is the
+setting of the transistor loop. The other settings start up to 8 input cycles
+late. This stands in the pending list until the reset state is made to
+depend on the ratio.
+
+3. Simulation
+=============
+
+3.1 Trapezoidal integration stops in the whole loop
+---------------------------------------------------
+
+With the ring driving the TSPC divider, plain trapezoidal integration stopped
+with "timestep too small" at a 3.3 ps step, and at some bands at 2.5 ps. The
+transistor runs use a 2.5 ps step (67 a 6 GHz cycle), a first step of 0.5 ps
+and xmu = 0.45, which damps ringing on the divider's floating nodes. The
+oscillator fit uses the same settings, so its lock point is the loop's own.
+
+3.2 The whole loop on transistors is too slow for one run
+---------------------------------------------------------
+
+The loop deck holds about 490 devices and costs about 21 ms a step, so 80
+reference cycles at 2.5 ps would take about 45 CPU minutes. The loop bench
+therefore uses the two-run form: a settling run of 80 cycles with the
+oscillator and divider as one fitted phase, and a run of every block on
+transistors for ten cycles after the release, which gives division,
+correction and power.

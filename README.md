@@ -1,0 +1,71 @@
+# achtileclock
+
+achtileclock is the per-tile clock PLL of an accelerator tile that changes
+frequency for dynamic voltage and frequency scaling. It is an integer-N
+charge-pump PLL that makes 3.0 to 6.0 GHz from a 250 MHz reference in
+250 MHz steps (N = 12 to 24), on ASAP7 LVT FinFETs at 0.7 V. The ring
+oscillator's coarse frequency is set by a 5-bit band DAC, and band selection
+is debounced: the window comparator on the integrating capacitor is sampled
+once a reference cycle, and the band counter steps only on an in-band sample
+followed by two out-of-band samples on the same side. Each of the 13
+settings keeps the band code that it found, so a later visit presets it and
+only the fine loop settles.
+
+```
+  ref ──►┌─────┐ up/dn ┌──────┐ vctrl ┌─────────────┐        ┌──────────┐ clk_out
+         │ pfd ├──────►│ pump ├───┬──►│ ring (3 st.)├───┬───►│out_buffer├──────►
+  fb ───►└──▲──┘       └──▲───┘   │   └──────▲──────┘   │    └──────────┘
+   ▲     rst│         code│   ┌───┴────────┐ │iband     │
+   │        │             │   │loop_filter │ │     ┌────┴──────┐
+   │        │             │   │ + preset   │ │     │ divider   │◄─ n, rst
+   └────────┼─────────────┼───┤            │ │     │ 4 x div23 │
+            │             │   └───┬────────┘ │     └────┬──────┘
+            │             │    vc1│     ┌────┴───┐      │ fb
+   ibias ──►│ bias ───────┼──────►│     │band_dac│◄── band[4:0]
+            │             │  ┌────▼──────┐└────────┘
+            │             │  │window_comp│ above, below (latched on ref fall)
+            │       ┌─────┴──┴───────────┴───────────────────────┐
+   APB (ref clock) ─┤ logic: sequencer, debounce, band counter,  │── lock, status
+                    │ lock detector, band and pump tables         │
+                    └─────────────────────────────────────────────┘
+```
+
+## 1. Results
+
+RESULTS_TABLE
+
+## 2. Set-up and use
+
+Two commands do all the set-up on a fresh machine of this kind and run the
+work. The first passes the tests, the second runs the main job, the closed
+loop on transistors at the typical corner.
+
+```
+bash .ci/run          # installs, builds, runs make test and the whole sign-off
+make loop             # the loop bench at typical (CORNER=slow or fast for others)
+```
+
+`make test` alone runs the measurement tests, the logic testbench and the
+preset-release bench on transistors.
+
+The project needs `signoff`, the sign-off command of this workplace, besides
+ngspice 45 with OSDI, Icarus Verilog, Verilator, Yosys with read_slang and
+the ASAP7 kit under `PDK_ROOT`. `signoff run signoff/achtileclock.toml` runs
+every bench at the typical, slow and fast corners and holds each figure to
+the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed stands in `signoff/pending`.
+
+## 3. Layout of the tree
+
+The table below lists where each view lives.
+
+| Folder | Content |
+|---|---|
+| spice/ | one hand-written subcircuit a block, and the parents divider and achtileclock |
+| rtl/ | synthesisable SystemVerilog of the band-selection logic |
+| benches/ | command benches of the sign-off and the preset-release bench |
+| measure/ | measurement code of the benches |
+| model/spice/ | behavioural ring and divider for fitted runs |
+| tests/ | measurement tests, the logic testbench and their inputs |
+| doc/ | design review, register map and design notes |
+| signoff/ | sign-off configuration, locked limits and the pending list |
