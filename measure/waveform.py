@@ -61,10 +61,18 @@ def read_wrdata(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: cell that is not finite")
-    backward = np.diff(data[:, 0]) <= 0
+    step = np.diff(data[:, 0])
+    backward = step < 0
     if np.any(backward):
         number = lines[int(np.argmax(backward)) + 2][0]
-        raise MeasureError(f"{path}:{number}: time does not increase")
+        raise MeasureError(f"{path}:{number}: time goes backwards")
+
+    # ngspice writes some breakpoints more than once. A row equal to the one
+    # before is dropped. A repeated time with other values is a step that a
+    # digital event made there, and both rows stay.
+    repeat = [index for index in np.flatnonzero(step == 0) + 1
+              if np.array_equal(data[index], data[index - 1])]
+    data = np.delete(data, repeat, axis=0)
 
     return Columns(zip(["time"] + names[1:], data.T))
 

@@ -71,7 +71,7 @@ def test_missing_column():
     ("wrdata_short_row.txt",      ":4: 3 cells"),
     ("wrdata_text_cell.txt",      ":5: cell that is not a number"),
     ("wrdata_not_finite.txt",     "not finite"),
-    ("wrdata_time_back.txt",      ":6: time does not increase"),
+    ("wrdata_time_back.txt",      ":6: time goes backwards"),
 ])
 def test_garbled_table(name, message):
     with pytest.raises(MeasureError, match=message):
@@ -393,3 +393,16 @@ def test_command_line_exit_status(tmp_path):
     assert result.returncode != 0
     assert "the residual needs 16" in result.stderr
     assert result.stdout == ""
+
+
+def test_repeated_breakpoint_rows_are_dropped():
+    columns = read_wrdata(CASES / "wrdata_breakpoint.txt")
+    assert list(columns["time"]) == pytest.approx([0.0, 1e-10, 2e-10, 5e-10])
+    assert list(columns["v(xip.fb)"]) == pytest.approx([0.7, 0.7, 0.35, 0.35])
+
+
+def test_step_at_a_repeated_time_is_kept():
+    columns = read_wrdata(CASES / "wrdata_time_repeat.txt")
+    assert list(columns["time"]) == pytest.approx([0.0, 1e-10, 2e-10, 2e-10, 5e-10])
+    fb = columns["v(xip.fb)"]
+    assert falling_edges(columns["time"], fb, 0.32) == pytest.approx([2e-10], abs=1e-18)
