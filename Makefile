@@ -7,9 +7,22 @@ RTL     := $(sort $(wildcard rtl/*.sv))
 BUILD   := build
 CORNER  ?= typical
 
-.PHONY: all build test loop signoff clean
+.PHONY: all setup build test loop signoff clean
 
 all: build test
+
+# ---------------------------------------------------------------------------
+# Set-up
+# ---------------------------------------------------------------------------
+# ngspice with OSDI, Icarus, Verilator, Yosys, the ASAP7 kit and signoff come
+# with the machine. The rest is installed here.
+setup:
+	if command -v apt-get >/dev/null; then apt-get update -qq && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make rsync >/dev/null; fi
+	python3 -m pip install -q -r requirements.txt
+	for tool in ngspice iverilog yosys verilator signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	test -f /opt/pdk/asap7/models/osdi/bsimcmg.osdi || { echo "missing ASAP7 OSDI model" >&2; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Build

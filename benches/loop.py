@@ -327,9 +327,7 @@ def main():
     # transistor run, every block
     whole = spicerun.prepare(folder / "transistor")
     build_logic(whole, band)
-    # The transistor run takes the settling run's placement, which saves a
-    # second probe. Its first error differs from INITIAL_ERROR by the
-    # transistor divider's own latency and is printed.
+    placement = probe(corner, whole, transistor_deck, fit, spent["transistor"])
     table, errors = loop_run(corner, whole, transistor_deck, fit, TRANSISTOR_CYCLES, placement, spent["transistor"])
     correct, charges = correction_of(table, errors, corner, "v(xip.vc1)", "v(xip.vctrl)", kvco)
     # Division is counted between the fb edges paired with the last nine

@@ -32,7 +32,33 @@ only the fine loop settles.
 
 ## 1. Results
 
-RESULTS_TABLE
+The table below gives the figures that the sign-off judges, from the loop
+bench at the typical corner (N = 24, 6.0 GHz). Every figure comes from the
+schematic, since nothing analog is drawn on ASAP7. The loop bench uses the
+two-run form because the whole loop on transistors would take about 45 CPU
+minutes a corner: the settling run holds every block on transistors except the
+oscillator and divider, which are one phase fitted to the oscillator run of the
+same corner, and the transistor run holds every block and the logic for ten
+reference cycles after the divider's release.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| lock_typical (residual) | at most 10 ps | RESIDUAL ps | settling run, schematic |
+| lock_typical_division | 24 | DIVISION | transistor run, schematic |
+| lock_typical_correction | 1 | CORRECTION (first error ERROR ps) | transistor run, schematic |
+| power | at most 20 mW | POWER mW | transistor run, schematic |
+
+The oscillator fit put 6.0 GHz in band BAND at VLOCK mV with a gain of
+KVCO GHz/V. The bench spent CPU_TOTAL CPU seconds (fit CPU_OSC, settling
+CPU_SETTLE, transistor CPU_TRAN). WALL_TIME
+
+The preset-release bench (`make test`, transistors at typical) gave a first
+pump pulse of PULSE ps against 300 ps and three of three comparator samples in
+band after the preset.
+
+Every row that is not met yet, every part of the specification not yet
+built and the reason for each stand in `signoff/pending`, which CI prints.
+The slow and fast corners of the closed loop are among them.
 
 ## 2. Set-up and use
 
