@@ -76,7 +76,7 @@ def kit_cells(folder):
     source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_L.sp"
     if not source.is_file():
         raise SimulationError(f"missing kit netlist {source}")
-    target = Path(folder) / "asap7sc7p5t_28_L.ngspice.sp"
+    target = (Path(folder) / "asap7sc7p5t_28_L.ngspice.sp").resolve()
     lines = []
     for line in source.read_text().splitlines():
         if line[:1] in ("M", "m"):

@@ -99,3 +99,69 @@ therefore uses the two-run form: a settling run of 80 cycles with the
 oscillator and divider as one fitted phase, and a run of every block on
 transistors for ten cycles after the release, which gives division,
 correction and power.
+
+3.3 Oscillator fit measured during start-up
+--------------------------------------------
+
+The first oscillator fit measured the frequency from 1.5 to 4.5 ns, while
+the ring supply was still settling. The whole loop then ran 20 MHz (0.33 %)
+faster than the fit at the same vctrl, so it started 10 mV from its lock
+point. The fit now measures from 6 to 9 ns and loads the ring with the
+divider's input gate only. It then agrees with the loop within 1 MHz.
+
+3.4 Forced clk at the operating point
+-------------------------------------
+
+Setting clk to 0 by .ic pinned the ring's self-biased level restorer away
+from its trip point, and it took about 2 ns to recover, longer at fast. The
+oscillator fit has no divider and needs no such help, and the whole-loop run
+starts from its initial conditions (uic) instead.
+
+3.5 Divided oscillator held too hard
+------------------------------------
+
+The fitted oscillator of the settling run first held its phase in reset with
+a step function and a 1 ps time constant. Trapezoidal integration stopped at
+the first reference edge. The hold is now a smooth function of rst with a
+100 ps time constant, and the integrators have 1 TOhm to ground so the
+operating point is defined.
+
+3.6 Repeated rows in the waveform tables
+----------------------------------------
+
+ngspice writes a breakpoint more than once, sometimes with the values before
+and after a digital event. The table reader first refused every repeated time
+and stopped the slow corner's settling run. It now drops a row equal to the
+one before and keeps a step at a repeated time. Time that goes backwards is
+still an error.
+
+3.7 Division counted between reference edges
+--------------------------------------------
+
+The first transistor run read a division of 24.125, because the phase was
+still moving by a fraction of a cycle across the 8-cycle window, which
+brought in one more oscillator edge. Division is now counted between the fb
+edges paired with the last nine reference edges, where a moving phase cannot
+add or drop an edge.
+
+3.8 Preset-release bench too slow
+---------------------------------
+
+With a kit buffer driving the divider from a 6 GHz source, the preset-release
+bench ran about 3 ps of circuit time a second. The source now starts at 40 ns,
+just before the divider's release, and two inverters sized as the ring's
+output stage drive the divider. The bench takes about 6 CPU minutes.
+
+4. Open failures
+================
+
+4.1 Oscillator fit at the fast corner
+-------------------------------------
+
+At the fast corner (ff, 0.735 V, -40 C) the oscillator fit stops with
+"timestep too small" near 8 ns. With xmu = 0.45 the ring at band 15 falls
+into a slow relaxation of about 2.4 ns a cycle, and with plain trapezoidal
+integration it runs near 5.4 GHz before it stops. The ring supply at -40 C
+is about 0.34 V, close to the threshold, so its start-up and the level
+restorer's self-bias are marginal there. The lock rows at the fast corner stay
+in the pending list until the ring and its simulation are made robust there.
