@@ -24,7 +24,7 @@ Nusetp2 uaoi  uarm  vdd   vdd pmos_lvt l=20n nfin=2
 Nuholdp upb   up    uaoi  vdd pmos_lvt l=20n nfin=2
 
 * up, cleared by clr
-Nunorp1 unor  clr   vdd   vdd pmos_lvt l=20n nfin=3  $ series pair, rise matched to fall
+Nunorp1 unor  clr   vdd   vdd pmos_lvt l=20n nfin=3  $ series pair, widened for the rising edge
 Nunorp2 up    upb   unor  vdd pmos_lvt l=20n nfin=3
 Nunorn1 up    clr   vss   vss nmos_lvt l=20n nfin=1
 Nunorn2 up    upb   vss   vss nmos_lvt l=20n nfin=1
@@ -46,7 +46,7 @@ Ndsetp2 daoi  darm  vdd   vdd pmos_lvt l=20n nfin=2
 Ndholdp dqb   dq    daoi  vdd pmos_lvt l=20n nfin=2
 
 * dq, cleared by clr
-Ndnorp1 dnor  clr   vdd   vdd pmos_lvt l=20n nfin=3  $ series pair, rise matched to fall
+Ndnorp1 dnor  clr   vdd   vdd pmos_lvt l=20n nfin=3  $ series pair, widened for the rising edge
 Ndnorp2 dq    dqb   dnor  vdd pmos_lvt l=20n nfin=3
 Ndnorn1 dq    clr   vss   vss nmos_lvt l=20n nfin=1
 Ndnorn2 dq    dqb   vss   vss nmos_lvt l=20n nfin=1

@@ -18,7 +18,7 @@ Nbank2  bank2  nbias vss   vss nmos_lvt l=40n nfin=12
 Nbank1  bank1  nbias vss   vss nmos_lvt l=40n nfin=6
 Nbank0  bank0  nbias vss   vss nmos_lvt l=40n nfin=3
 
-* code switches, drop under 30 mV
+* code switches, one fin for two units keeps the bank saturated
 Ncode4  pgate  code4 bank4 vss nmos_lvt l=20n nfin=8
 Ncode3  pgate  code3 bank3 vss nmos_lvt l=20n nfin=4
 Ncode2  pgate  code2 bank2 vss nmos_lvt l=20n nfin=2
@@ -91,7 +91,7 @@ Ndn6    dnnode ngate dns6  vss nmos_lvt l=40n nfin=6
 * ===========================================================================
 * Steering
 * ===========================================================================
-* 20 fins keep the drop under 30 mV at the window edges
+* 20 fins hold the drop to about 30 mV at the slow window edges
 Nupon   vctrl  upb   upnode vdd pmos_lvt l=20n nfin=20
 Nupoff  dump   up    upnode vdd pmos_lvt l=20n nfin=20
 Ndnon   vctrl  dn    dnnode vss nmos_lvt l=20n nfin=20

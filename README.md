@@ -43,17 +43,20 @@ reference cycles after the divider's release.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| lock_typical (residual) | at most 10 ps | RESIDUAL ps | settling run, schematic |
-| lock_typical_division | 24 | DIVISION | transistor run, schematic |
-| lock_typical_correction | 1 | CORRECTION (first error ERROR ps) | transistor run, schematic |
-| power | at most 20 mW | POWER mW | transistor run, schematic |
+| lock_typical (residual) | at most 10 ps | 2.49 ps | settling run, schematic |
+| lock_typical_division | 24 | 24.000 | transistor run, schematic |
+| lock_typical_correction | 1 | 1 (first error +100.0 ps, charges +3.60, +3.36, +3.05 fC) | transistor run, schematic |
+| power | at most 20 mW | 2.25 mW | transistor run, schematic |
 
-The oscillator fit put 6.0 GHz in band BAND at VLOCK mV with a gain of
-KVCO GHz/V. The bench spent CPU_TOTAL CPU seconds (fit CPU_OSC, settling
-CPU_SETTLE, transistor CPU_TRAN). WALL_TIME
+The oscillator fit put 6.0 GHz in band 21 at 348.8 mV with a gain of
+1.94 GHz/V. The bench spent 1836 ngspice CPU seconds (fit 93, settling
+551, transistor 1193), beside the other corners and benches of the same CI
+run. That CI run (`bash .ci/run` on a fresh clone with HOME empty) took 51 minutes
+of wall time on 8 cores, 40 of them in the sign-off's spec check, whose slow
+corner reached the loop bench's 40-minute limit.
 
 The preset-release bench (`make test`, transistors at typical) gave a first
-pump pulse of PULSE ps against 300 ps and three of three comparator samples in
+pump pulse of 236.8 ps against 300 ps and three of three comparator samples in
 band after the preset.
 
 Every row that is not met yet, every part of the specification not yet
@@ -62,24 +65,27 @@ The slow and fast corners of the closed loop are among them.
 
 ## 2. Set-up and use
 
-Two commands do all the set-up on a fresh machine of this kind and run the
-work. The first passes the tests, the second runs the main job, the closed
-loop on transistors at the typical corner.
+Two commands do all the set-up on a fresh machine of this kind. The first
+passes the tests, and the second runs the main job, the closed loop at the
+typical corner.
 
 ```
-bash .ci/run          # installs, builds, runs make test and the whole sign-off
-make loop             # the loop bench at typical (CORNER=slow or fast for others)
+make setup test       # packages, logic build, measurement and logic tests, preset-release bench
+make setup loop       # the loop bench at typical (CORNER=slow or CORNER=fast for the others)
 ```
 
-`make test` alone runs the measurement tests, the logic testbench and the
-preset-release bench on transistors.
+`bash .ci/run` does what CI does: set-up, build, `make test`, the pending
+list and `signoff run signoff/achtileclock.toml`.
 
 The project needs `signoff`, the sign-off command of this workplace, besides
 ngspice 45 with OSDI, Icarus Verilog, Verilator, Yosys with read_slang and
-the ASAP7 kit under `PDK_ROOT`. `signoff run signoff/achtileclock.toml` runs
-every bench at the typical, slow and fast corners and holds each figure to
-the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
+the ASAP7 kit under `PDK_ROOT`, which come with the machine. `signoff run`
+runs every bench at the typical, slow and fast corners and holds each figure
+to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending`.
+
+The lock transient of the run above is in `doc/lock_transient.png`, drawn by
+`doc/plots/lock_transient.py` from that run's folder.
 
 ## 3. Layout of the tree
 
