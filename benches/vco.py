@@ -81,10 +81,13 @@ def settle_cycles(cycles, band):
 # Corner files for runs outside the sign-off
 # ---------------------------------------------------------------------------
 # The crossings pair one corner's process with another's supply and
-# temperature, as the specification lists them.
+# temperature, or with the other end of the passives' spread, as the
+# specification lists them.
 CROSSINGS = {
-    "slow_cold": {"corner": "slow", "vdd": 0.665, "temp": -40},
-    "fast_hot":  {"corner": "fast", "vdd": 0.665, "temp": 125},
+    "slow_cold":     {"corner": "slow", "vdd": 0.665, "temp": -40},
+    "fast_hot":      {"corner": "fast", "vdd": 0.665, "temp": 125},
+    "slow_passives": {"corner": "slow", "rscale": 0.8, "cscale": 0.8},
+    "fast_passives": {"corner": "fast", "rscale": 1.2, "cscale": 1.2},
 }
 
 
