@@ -7,7 +7,7 @@ RTL     := $(sort $(wildcard rtl/*.sv))
 BUILD   := build
 CORNER  ?= typical
 
-.PHONY: all setup build test logic loop loop_settings loop_negative_step overlap_seeds preset_settings signoff clean
+.PHONY: all setup build test logic loop loop_settings loop_negative_step overlap_seeds preset_settings signoff clean wire_load
 
 all: build test
 
@@ -83,3 +83,34 @@ signoff:
 
 clean:
 	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------------------
+# Doubled wire load
+# ---------------------------------------------------------------------------
+WIRE_LOAD           := 3e-16
+WIRE_LOAD_CI        := $(BUILD)/ci-1282244/spec/values.csv
+WIRE_LOAD_DOUBLED   := vco-typical vco-slow vco-fast \
+                       model-typical model-slow model-fast \
+                       loop-typical loop-slow loop-fast \
+                       spur-typical spur-slow spur-fast \
+                       phase-typical phase-slow phase-fast \
+                       jitter-slow
+WIRE_LOAD_ESTIMATED := spur-typical spur-slow spur-fast \
+                       phase-typical phase-slow phase-fast \
+                       jitter-slow
+
+# Each bench runs two ngspice processes of its own, so -j2 means four.
+wire_load: $(WIRE_LOAD_DOUBLED:%=$(BUILD)/wire_load/%/exit_status) \
+           $(WIRE_LOAD_ESTIMATED:%=$(BUILD)/wire_load/estimated/%/exit_status)
+	python3 benches/wire_load.py --ci $(WIRE_LOAD_CI) --runs $(BUILD)/wire_load \
+	  --doc doc/wire_load.rst
+
+# A failed run keeps its exit status and the table prints its rows as missing,
+# so one bad run does not stop the others.
+$(BUILD)/wire_load/estimated/%/exit_status:
+	signoff sim $(CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
+	  --out $(@D); status=$$?; mkdir -p $(@D); echo $$status > $@
+
+$(BUILD)/wire_load/%/exit_status:
+	signoff sim $(CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
+	  --at cwire=$(WIRE_LOAD) --out $(@D); status=$$?; mkdir -p $(@D); echo $$status > $@
