@@ -228,7 +228,7 @@ def report(rows, corner, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Divider release and division for N = 12 to 24.")
     parser.add_argument("folder")
-    parser.add_argument("--corner", choices=CORNERS, default="typical")
+    parser.add_argument("--corner", choices=CORNERS + tuple(vco.CROSSINGS), default="typical")
     parser.add_argument("--workers", type=int, choices=(1, 2), default=WORKERS)
     arguments = parser.parse_args(argv)
 
