@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# preset.py  preset release on transistors at typical
+# preset.py  preset release on transistors
 # ---------------------------------------------------------------------------
 import argparse
+import os
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import loop, spicerun              # noqa: E402
+from benches import loop, spicerun, vco         # noqa: E402
 from benches.spicerun import schematic_cells, write_describe  # noqa: E402
 from measure import MeasureError                # noqa: E402
 from measure.preset import first_pulse_ps, samples_in_band   # noqa: E402
@@ -20,7 +21,6 @@ ROOT = Path(__file__).resolve().parent.parent
 # ---------------------------------------------------------------------------
 # Settings
 # ---------------------------------------------------------------------------
-VDD           = 0.7
 T_REF         = 4e-9
 RATIO         = 24
 RATIOS        = range(12, 25)
@@ -66,8 +66,8 @@ def reference_edges(stop=None):
     return [edge for edge in loop.reference_edges(stop, 0.0, loop.TRANSISTOR_START) if edge <= stop]
 
 
-def reference_source():
-    return loop.reference_source(VDD, STOP, 0.0, loop.TRANSISTOR_START)
+def reference_source(vdd):
+    return loop.reference_source(vdd, STOP, 0.0, loop.TRANSISTOR_START)
 
 
 def buffers(names):
@@ -80,8 +80,19 @@ def clock_start(ratio):
     return RELEASE_EDGE - CLOCK_LEAD - cycles * period
 
 
-def deck(kit, ratio):
-    vmid = VDD / 2
+def corner_lines(values):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice"
+    model = kit / f"7nm_{values['process'].upper()}.pm"
+    return (f".include {model}\n"
+            f".temp {values['temp']}\n"
+            f".param vdd={values['vdd']} rscale={values['rscale']} cscale={values['cscale']} "
+            f"cwire={values['cwire']} sigma_vt={values['sigma_vt']}")
+
+
+def deck(kit, ratio, corner="typical"):
+    values = vco.corner_values(corner)
+    vdd = values["vdd"]
+    vmid = vdd / 2
     period = T_REF / ratio
     start = clock_start(ratio)
     used = [name for name in LOGIC_OUTPUTS if not name.startswith("band") and name != "lock"]
@@ -91,12 +102,10 @@ def deck(kit, ratio):
     return f"""achtileclock preset release at N = {ratio}
 .param ratio={ratio} fclk={1 / period:.6e} clock_start={start:.6e} warm_band={WARM_BAND}
 .param start_offset={START_OFFSET} t_stop={STOP:.4e} tstep={T_STEP:.3e}
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
-.param vdd={VDD} rscale=1.0 cscale=1.0 cwire=1.5e-16 sigma_vt=0.015
+{corner_lines(values)}
 
 * stand-ins
-*   supply      ideal {VDD} V sources for the blocks and the drivers
+*   supply      ideal {vdd} V sources for the blocks and the drivers
 *   ibias       ideal 10 uA source
 *   ref         pulse source through 100 Ohm into a kit buffer
 *   clk         pulse source at N times the reference through 100 Ohm into two
@@ -107,18 +116,18 @@ def deck(kit, ratio):
 *   kit cells   schematic netlist, no parasitics
 .include {kit}
 {blocks}
-vdd  vdd  0 {VDD}
-vdrv vdrv 0 {VDD}
+vdd  vdd  0 {vdd}
+vdrv vdrv 0 {vdd}
 ib   vdrv ibias 10u
-vrstn rstn 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + REF_EDGE:.4e} {VDD})
+vrstn rstn 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + REF_EDGE:.4e} {vdd})
 
 * reference through a kit buffer
-{reference_source()}
+{reference_source(vdd)}
 Rref refsrc refin 100
 Xrefbuf 0 vdrv refin ref BUFx2_ASAP7_75t_L
 * The divider is held until its release at {RELEASE_EDGE * 1e9:.2f} ns, so the clock source
 * starts {CLOCK_RUN_IN * 1e9:.1f} ns before it. Every step of it before then would only cost time.
-vclk clksrc 0 PULSE(0 {VDD} {start:.6e} 15e-12 15e-12 {period / 2 - 15e-12:.5e} {period:.5e})
+vclk clksrc 0 PULSE(0 {vdd} {start:.6e} 15e-12 15e-12 {period / 2 - 15e-12:.5e} {period:.5e})
 Rclk clksrc clkin 100
 Nclk1n clkm clkin 0    0    nmos_lvt l=20n nfin=2
 Nclk1p clkm clkin vdrv vdrv pmos_lvt l=20n nfin=2
@@ -140,14 +149,14 @@ Abridge_in [ref rstn above below fb] [dref drstn dabove dbelow dfb] bridge_in
 Alogic [dref drstn dabove dbelow dfb] [{' '.join('d' + name for name in LOGIC_OUTPUTS)}] logic
 Abridge_out [{' '.join('d' + name for name in LOGIC_OUTPUTS)}] [{' '.join(logic_nodes)}] bridge_out
 .model bridge_in  adc_bridge in_low={vmid} in_high={vmid} rise_delay=1e-12 fall_delay=1e-12
-.model bridge_out dac_bridge out_low=0 out_high={VDD} out_undef={vmid} input_load=1e-15 t_rise=10e-12 t_fall=10e-12
+.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vmid} input_load=1e-15 t_rise=10e-12 t_fall=10e-12
 .model logic d_cosim simulation="ivlng" sim_args=["preset_logic.vvp"] delay=1e-12
 {chr(10).join(f"Rl{name} l{name} 0 1meg" for name in LOGIC_OUTPUTS if name.startswith("band") or name == "lock")}
 * The logic's outputs are low at the operating point, where the PFD's latches
 * and the divider's dynamic nodes have no unique DC state and the operating
 * point fails. Both resets are held high for the first nanosecond, which the
 * logic's own reset does anyway from a few ps on.
-{chr(10).join(f"Bhold{name} l{name} 0 V = max(v(l{name}_logic), time < {HOLD:.1e} ? {VDD} : 0)" for name in HELD)}
+{chr(10).join(f"Bhold{name} l{name} 0 V = max(v(l{name}_logic), time < {HOLD:.1e} ? {vdd} : 0)" for name in HELD)}
 
 .ic v(vc1)={vmid + START_OFFSET} v(vctrl)={vmid + START_OFFSET}
 .options method=trap xmu=0.45
@@ -163,9 +172,10 @@ echo SIMULATION DONE
 """
 
 
-def main(folder, ratio=RATIO):
+def main(folder, ratio=RATIO, corner="typical"):
     if ratio not in RATIOS:
         raise MeasureError(f"N = {ratio} is not a setting, N runs from 12 to 24")
+    vdd = vco.corner_values(corner)["vdd"]
     folder = spicerun.prepare(folder)
     write_describe(folder)
     kit = schematic_cells(folder, KIT_CELLS)
@@ -174,24 +184,24 @@ def main(folder, ratio=RATIO):
                     "-DPRESET_WRITE", "-s", "loop_logic", "-o", "preset_logic.vvp",
                     str(ROOT / "benches/loop/loop_logic.sv")] + sources,
                    cwd=folder, check=True)
-    seconds = spicerun.run(folder, "preset.sp", deck(kit, ratio))
+    seconds = spicerun.run(folder, "preset.sp", deck(kit, ratio, corner))
 
     table = read_wrdata(folder / "preset.dat")
     t = table["time"]
-    presets = falling_edges(t, table["v(preset)"], VDD / 2)
+    presets = falling_edges(t, table["v(preset)"], vdd / 2)
     if len(presets) == 0:
         raise MeasureError("preset never ended")
-    released = falling_edges(t, table["v(pfd_rst)"], VDD / 2)
+    released = falling_edges(t, table["v(pfd_rst)"], vdd / 2)
     released = released[released > presets[-1]]
     if len(released) == 0:
         raise MeasureError("the PFD was not released after the preset")
-    pulse = first_pulse_ps(t, table["v(up)"], table["v(dn)"], VDD / 2, released[0])
-    ref_edges = rising_edges(t, table["v(ref)"], VDD / 2)
+    pulse = first_pulse_ps(t, table["v(up)"], table["v(dn)"], vdd / 2, released[0])
+    ref_edges = rising_edges(t, table["v(ref)"], vdd / 2)
     sample_times = [edge - SAMPLE_LEAD for edge in ref_edges if edge > presets[-1] + T_REF / 2][:3]
-    in_band = samples_in_band(t, table["v(above)"], table["v(below)"], sample_times, VDD / 2)
+    in_band = samples_in_band(t, table["v(above)"], table["v(below)"], sample_times, vdd / 2)
 
     print(f"ratio = {ratio}")
-    divider_releases = falling_edges(t, table["v(div_rst)"], VDD / 2)
+    divider_releases = falling_edges(t, table["v(div_rst)"], vdd / 2)
     if len(divider_releases):
         print(f"divider_release_ns = {divider_releases[-1] * 1e9:.3f}")
     print(f"pfd_release_ns = {released[0] * 1e9:.3f}")
@@ -209,16 +219,18 @@ def main(folder, ratio=RATIO):
 
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(description="Preset release on transistors at typical.")
+    parser = argparse.ArgumentParser(description="Preset release on transistors.")
     parser.add_argument("folder", nargs="?", default="build/preset")
     parser.add_argument("ratio", nargs="?", type=int, default=RATIO, help="setting N, 24 by default")
+    parser.add_argument("--corner", choices=("typical", "slow", "fast") + tuple(vco.CROSSINGS),
+                        default="typical")
     return parser.parse_args(argv)
 
 
 if __name__ == "__main__":
     try:
         options = arguments(sys.argv[1:])
-        sys.exit(main(options.folder, options.ratio))
+        sys.exit(main(options.folder, options.ratio, options.corner))
     except (spicerun.SimulationError, MeasureError, subprocess.CalledProcessError) as error:
         print(f"preset bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -495,10 +495,35 @@ def swing(folder, points, vdd):
     return min(highs) / vdd, max(lows) / vdd
 
 
+def range_limits(limits=LIMITS):
+    """Bounds of the range rows in GHz: band 0 at VL at most, band 31 at VH at least."""
+    rows = {row["name"]: row for row in tomllib.loads(Path(limits).read_text()).get("spec", [])}
+    try:
+        return rows["range_low"]["max"], rows["range_high"]["min"]
+    except KeyError as missing:
+        raise spicerun.SimulationError(f"{limits} lacks {missing} of the range rows") from None
+
+
+def range_misses(name, fmin, fmax, limits):
+    """Lines for the range rows that fmin and fmax (GHz) miss."""
+    most_low, least_high = limits
+    misses = []
+    if fmin > most_low:
+        misses.append(f"{name}: band 0 at VL runs at {fmin:.4f} GHz, above {most_low} GHz")
+    if fmax < least_high:
+        misses.append(f"{name}: band 31 at VH runs at {fmax:.4f} GHz, below {least_high} GHz")
+    return misses
+
+
 def crossings(names, output):
-    """Bands 0 and 31 at VL, the window centre and VH at each named crossing."""
+    """Bands 0 and 31 at VL, the window centre and VH at each named crossing.
+
+    Returns the number of range rows missed.
+    """
+    limits = range_limits()
+    missed = 0
     for name in names:
-        folder = spicerun.prepare(Path(output) / name)
+        folder = spicerun.prepare(Path(output) / f"vco-{name}")
         corner = own_corner(name, folder)
         spent = []
         points = list(measure.window_points(corner["vdd"]))
@@ -508,15 +533,22 @@ def crossings(names, output):
         print(f"{name}: vdd {corner['vdd']} V, {corner['temp']} C, run {folder}")
         for band, row in zip((0, 31), table):
             print(f"  band {band:2d}  " + "  ".join(f"{f / 1e9:.4f}" for f in row) + " GHz")
+        fmin, fmax = table[0][0] / 1e9, table[1][-1] / 1e9
+        print(f"  fmin_ghz = {fmin:.4f}")
+        print(f"  fmax_ghz = {fmax:.4f}")
         print(f"  clk_high_share = {high:.3f}")
         print(f"  clk_low_share = {low:.3f}")
         print(f"  cpu_s = {sum(spent):.1f}")
+        for line in range_misses(name, fmin, fmax, limits):
+            print(line, file=sys.stderr)
+            missed += 1
+    return missed
 
 
 if __name__ == "__main__":
     try:
         if sys.argv[1:2] == ["crossing"]:
-            crossings(sys.argv[2:] or list(CROSSINGS), ROOT / "build/vco_crossings")
+            sys.exit(1 if crossings(sys.argv[2:] or list(CROSSINGS), ROOT / "build/crossings") else 0)
         else:
             main()
     except (spicerun.SimulationError, MeasureError) as error:
