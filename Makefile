@@ -7,7 +7,7 @@ RTL     := $(sort $(wildcard rtl/*.sv))
 BUILD   := build
 CORNER  ?= typical
 
-.PHONY: all setup build test logic loop loop_settings loop_negative_step overlap_seeds preset_settings signoff clean wire_load
+.PHONY: all setup build test logic loop loop_settings loop_negative_step overlap_seeds preset_settings signoff clean wire_load crossings
 
 all: build test
 
@@ -62,6 +62,14 @@ overlap_seeds:
 preset_settings:
 	python3 benches/preset.py $(BUILD)/preset-12 12
 	python3 benches/preset.py $(BUILD)/preset-16 16
+
+# ---------------------------------------------------------------------------
+# Crossings
+# ---------------------------------------------------------------------------
+# oscillator, divider, model and preset benches at the four crossings, one
+# bench at a time, about 50 minutes
+crossings:
+	python3 benches/crossings.py
 
 # ---------------------------------------------------------------------------
 # Sign-off
