@@ -7,6 +7,8 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import blockfits, spicerun, vco      # noqa: E402
@@ -44,9 +46,9 @@ def _cpu():
 # The answer is that of model_stage.fit_bands with loop.lock_point: the band
 # nearest vmid among bands MID_BAND up to the first band that reaches the
 # target at VH, plus one, and at least the first FIRST_UP bands. Only the
-# bands that can hold the lock point are measured. Band frequencies rise with
-# the code at every vctrl, so a band below one that misses the target at VH
-# misses it too, and a band above one that exceeds it at VL does as well.
+# bands that can hold the nearest lock point are measured. Band frequencies
+# rise with the code at every vctrl, so a band below one that misses the
+# target at VH misses it too.
 
 def first_reaching(measured, target):
     """The first band from MID_BAND up that reaches target at VH, or None
@@ -55,19 +57,16 @@ def first_reaching(measured, target):
     if not reaching:
         return None
     band = reaching[0]
-    if band == MID_BAND:
+    if band == MID_BAND or band - 1 in measured:
         return band
-    below = measured.get(band - 1)
-    if below is None:
-        return None
-    return band
+    return None
 
 
 def last_candidate(first):
     return min(TOP_BAND, max(first + 1, MID_BAND + FIRST_UP - 1))
 
 
-def wanted(measured, target):
+def wanted(measured, target, points, vmid):
     """Bands still to measure, none once the choice is settled."""
     if not measured:
         raise LockBandError("no band measured")
@@ -95,14 +94,15 @@ def wanted(measured, target):
         lowest = min(band for band in order if measured[band][-1] >= target)
         return [band for band in (lowest - 2, lowest - 1) if band >= MID_BAND and band not in measured]
 
-    # every band that can hold the lock point, up to the last candidate
-    missing = []
+    # Lock voltages fall as the band rises, so the bands above the first
+    # whose lock point lies under vmid can only lie further from it.
     for band in range(first, last_candidate(first) + 1):
         if band not in measured:
-            missing.append(band)
-        elif measured[band][0] > target:
+            return [band]
+        row = measured[band]
+        if row[0] > target or np.interp(target, row, points) <= vmid:
             break
-    return missing
+    return []
 
 
 def estimate(measured, target):
@@ -144,7 +144,7 @@ def lock_band(corner, folder, n=24, spent=None):
     while bands:
         rows = vco.band_table(corner, folder / f"chunk{chunk}", points, bands, workers=1)
         measured.update(zip(bands, rows))
-        bands = wanted(measured, target)
+        bands = wanted(measured, target, points, vmid)
         chunk += 1
 
     first = first_reaching(measured, target)
@@ -159,6 +159,8 @@ def lock_band(corner, folder, n=24, spent=None):
     print(f"lock band {band} at {vlock * 1e3:.2f} mV, KVCO {kvco / 1e9:.3f} GHz/V, "
           f"window {vl * 1e3:.2f} / {vmid * 1e3:.2f} / {vh * 1e3:.2f} mV, "
           f"bands {', '.join(str(b) for b in sorted(measured))} measured, first estimate {guess}")
+    for number, row in sorted(measured.items()):
+        print(f"  band {number:2d}  " + "  ".join(f"{f / 1e9:.5f}" for f in row) + " GHz")
     print(f"lock_band_cpu_s = {seconds:.1f}")
     return {"n": n, "band": band, "vlock": vlock, "kvco": kvco, "f_lock": target,
             "vl": vl, "vmid": vmid, "vh": vh, "points": points,
