@@ -1,0 +1,296 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# phase.py  static phase error of PFD and pump under mismatch
+# ---------------------------------------------------------------------------
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import spicerun, vco                 # noqa: E402
+from measure import MeasureError, waveform        # noqa: E402
+from measure import phase as measure              # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ---------------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------------
+SEEDS         = tuple(range(1, 33))
+WORKERS       = 2
+BLOCKS        = ("pfd", "pump", "loop_filter", "bias")
+KIT_CELLS     = ["BUFx2_ASAP7_75t_L", "HB1xp67_ASAP7_75t_L"]
+
+CODE          = 24
+F_REF         = 250e6
+T_REF         = 1 / F_REF
+IBIAS         = 10e-6
+SOURCE_R      = 100
+EDGE          = 20e-12
+RESET_RELEASE = 50e-12
+FIRST_EDGE    = 0.5e-9
+
+# The offset (fb after ref, at the source) steps once a reference cycle.
+# Each offset is held for HOLD cycles and the charge of the last one is
+# taken, after WARM cycles at zero offset that let the pump's regulators
+# and dump follower take their pulse-to-pulse state.
+OFFSETS       = (-150e-12, -30e-12, 30e-12, 150e-12)
+WARM          = 1
+HOLD          = 1
+
+# A step bound of 10 ps or more stops the run with "timestep too small"
+# (node ibias) when the PFD fires, while 5 ps everywhere costs 800 steps a
+# quiet reference cycle. The quiet part of the cycle therefore steps at up
+# to MAX_STEP, and a PWL source on its own resistor puts breakpoints PACE
+# apart from just before each clock edge until the pulses and the PFD's
+# rearming are over.
+MAX_STEP      = 50e-12
+PACE          = 5e-12
+RISE_WINDOW   = (-20e-12, 120e-12)
+FALL_WINDOW   = (-20e-12, 60e-12)
+
+# Lock voltages as shares of vdd. The band search leaves vc1 anywhere in
+# the window, and the loop bench locks N = 24 within 45 mV of vmid, so the
+# seeds run at vmid and the nominal circuit runs at the window edges too.
+VL_SHARE      = 0.35
+VMID_SHARE    = 0.50
+VH_SHARE      = 0.65
+RING_LOAD     = 8.7e-15
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+
+
+# ---------------------------------------------------------------------------
+# Netlists
+# ---------------------------------------------------------------------------
+def split_netlist(source, folder, blocks=BLOCKS):
+    """The sign-off netlist as two files, the named blocks and the rest.
+
+    Mismatch is drawn on the blocks alone. The kit buffers in the rest stand
+    for the tile's reference driver and the divider's output, and the offset
+    is measured at the PFD's pins, after them.
+    """
+    inside, found = None, set()
+    parts = {"blocks": [], "rest": []}
+    for line in Path(source).read_text().splitlines():
+        fields = line.split()
+        if inside is None and len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] in blocks:
+            inside = fields[1]
+            found.add(inside)
+        (parts["blocks"] if inside else parts["rest"]).append(line)
+        if inside and fields and fields[0].lower() == ".ends":
+            inside = None
+    lacking = [block for block in blocks if block not in found]
+    if lacking:
+        raise spicerun.SimulationError(f"{source} lacks " + ", ".join(lacking))
+    paths = {}
+    for name, lines in parts.items():
+        paths[name] = (Path(folder) / f"{name}.spice").resolve()
+        paths[name].write_text("\n".join(lines) + "\n")
+    return paths["blocks"], paths["rest"]
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+def cycle_offsets():
+    """Source offset of fb in each reference cycle, and the cycles measured."""
+    plan = [0.0] * WARM
+    measured = []
+    for offset in OFFSETS:
+        plan += [offset] * HOLD
+        measured.append(len(plan) - 1)
+    return plan, measured
+
+
+def clock_source(name, vdd, offsets):
+    points = ["0 0"]
+    for cycle, offset in enumerate(offsets):
+        rise = FIRST_EDGE + cycle * T_REF + offset
+        fall = rise + T_REF / 2
+        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {vdd:.4f}",
+                   f"{fall:.6e} {vdd:.4f}", f"{fall + EDGE:.6e} 0"]
+    body = "\n".join("+ " + " ".join(points[index:index + 4]) for index in range(0, len(points), 4))
+    return f"v{name} {name}src 0 PWL(\n{body})"
+
+
+def pace_source(offsets):
+    """Breakpoints PACE apart over the windows around every clock edge."""
+    windows = []
+    for cycle, offset in enumerate(offsets):
+        rise = FIRST_EDGE + cycle * T_REF
+        first, last = min(rise, rise + offset), max(rise, rise + offset)
+        windows.append((first + RISE_WINDOW[0], last + RISE_WINDOW[1]))
+        for edge in (rise + T_REF / 2, rise + offset + T_REF / 2):
+            windows.append((edge + FALL_WINDOW[0], edge + FALL_WINDOW[1]))
+    ticks = set()
+    for start, stop in windows:
+        count = int(np.ceil((stop - start) / PACE))
+        ticks.update(round((start + index * PACE) * 1e15) for index in range(count + 1))
+    points = [f"{tick * 1e-15:.6e} {index % 2}" for index, tick in enumerate(sorted(ticks))]
+    body = "\n".join("+ " + " ".join(points[index:index + 6]) for index in range(0, len(points), 6))
+    return f"vpace pace 0 PWL(\n{body})\nRpace pace 0 1k"
+
+
+def stop_time(offsets):
+    return FIRST_EDGE + (len(offsets) + 0.5) * T_REF
+
+
+def phase_deck(corner, blocks, rest, share, seed=None):
+    vdd = corner["vdd"]
+    offsets, _ = cycle_offsets()
+    level = share * vdd
+    seed_line = f".option seed={seed}\n" if seed is not None else ""
+    codes = "\n".join(f"vcode{bit} code{bit} 0 {vdd * value:.6g}"
+                      for bit, value in zip((4, 3, 2, 1, 0), bits(CODE)))
+    saved = "v(ref) v(fb) v(up) v(dn) v(vctrl) v(vc1) i(vsense)"
+    return f"""achtileclock static phase error at code {CODE}
+.param code={CODE} vctrl_share={share:.4f} seed={seed if seed is not None else 0} warm={WARM} hold={HOLD}
+.param offset_first={OFFSETS[0]:.4e} offset_last={OFFSETS[-1]:.4e} offset_count={len(OFFSETS)}
+{seed_line}.include {corner['header']}
+.include {blocks}
+.include {rest}
+
+* stand-ins
+*   supply      ideal {{vdd}} source, and a separate one for the drivers
+*   ibias       ideal {IBIAS * 1e6:g} uA source, the tile's trimmed bias
+*   pbias       1 MOhm to vdd in place of the band DAC
+*   ref, fb     PWL sources with {EDGE * 1e12:g} ps edges through {SOURCE_R} Ohm into kit buffers
+*   rst         PWL source into a kit buffer, released at {RESET_RELEASE * 1e12:g} ps
+*   code        ideal levels at the rails for code {CODE}
+*   vmid        ideal source at 0.5 vdd on the filter's preset input, preset held low
+*   vsense      0 V source that reads the pump current into the filter
+*   vpace       PWL source on its own resistor, for time-step breakpoints only
+*   loads       ring input on vctrl, wire load on the nets between blocks
+
+Vdd   vdd  0 {{vdd}}
+Vdrv  vdrv 0 {{vdd}}
+Ib    vdrv ibias {IBIAS:g}
+Xbias ibias nbias pbias vdd 0 bias
+Rpbias pbias vdd 1meg
+
+* clocks
+{clock_source("ref", vdd, [0.0] * len(offsets))}
+Rref  refsrc refin {SOURCE_R}
+Xref  0 vdrv refin ref BUFx2_ASAP7_75t_L
+{clock_source("fb", vdd, offsets)}
+Rfb   fbsrc fbin {SOURCE_R}
+Xfb   0 vdrv fbin fb BUFx2_ASAP7_75t_L
+vrst  rstsrc 0 PWL(0 {vdd} {RESET_RELEASE:.4e} {vdd} {RESET_RELEASE + EDGE:.4e} 0)
+Xrst  0 vdrv rstsrc rst HB1xp67_ASAP7_75t_L
+
+* controls
+{codes}
+vpre  preset 0 0
+vmid  vmid 0 {VMID_SHARE * vdd:.6f}
+
+* blocks
+Xpfd    ref fb rst up upb dn dnb vdd 0 pfd
+Xpump   up upb dn dnb code4 code3 code2 code1 code0 nbias pumpout vdd 0 pump
+vsense  pumpout vctrl 0
+Xfilter vctrl vc1 preset vmid vdd 0 loop_filter
+
+* loads
+Cring vctrl 0 {RING_LOAD:.4e}
+Cw1   up    0 {{cwire}}
+Cw2   upb   0 {{cwire}}
+Cw3   dn    0 {{cwire}}
+Cw4   dnb   0 {{cwire}}
+Cw5   vctrl 0 {{cwire}}
+Cw6   vc1   0 {{cwire}}
+Cw7   nbias 0 {{cwire}}
+Cw8   vmid  0 {{cwire}}
+
+* time-step breakpoints
+{pace_source(offsets)}
+
+.ic v(vctrl)={level:.6f} v(vc1)={level:.6f}
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save {saved}
+tran {MAX_STEP:.3e} {stop_time(offsets):.6e} 0 {MAX_STEP:.3e}
+rusage all
+wrdata phase.dat {saved}
+echo SIMULATION DONE
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+def zero_offset(corner, folder, blocks, rest, share, seed=None):
+    """Offset (s) at which the net pump charge a cycle is zero, positive
+    when fb lags ref."""
+    folder = spicerun.prepare(folder)
+    spicerun.write_describe(folder)
+    spicerun.run(folder, "phase.sp", phase_deck(corner, blocks, rest, share, seed))
+    _, measured = cycle_offsets()
+    offsets, charges = measure.record_points(folder / "phase.dat", corner["vdd"], T_REF, measured)
+    (folder / "charges.txt").write_text(
+        "offset_ps  charge_fc\n" + "".join(f"{o * 1e12:9.3f}  {q * 1e15:9.4f}\n" for o, q in zip(offsets, charges)))
+    return measure.zero_crossing(offsets, charges)
+
+
+def main():
+    corner = spicerun.corner_from_environment()
+    folder = spicerun.prepare(corner["dir"])
+    spicerun.write_describe(folder)
+    before = spicerun.child_cpu_seconds()
+    started = time.time()
+
+    schematic = spicerun.with_schematic_cells(corner["netlist"], folder / "kit", KIT_CELLS)
+    blocks, rest = split_netlist(schematic, folder)
+    drawn = vco.mismatch_netlist(blocks, folder / "blocks_mismatch.spice")
+
+    seeds = [int(seed) for seed in os.environ.get("PHASE_SEEDS", "").split(",") if seed] or list(SEEDS)
+    print(f"seeds = {len(seeds)}")
+    print(f"seed_first = {seeds[0]}")
+    print(f"seed_last = {seeds[-1]}")
+    print(f"sigma_vt_mv = {corner['sigma_vt'] * 1e3:.3f}")
+    print(f"vctrl_mv = {VMID_SHARE * corner['vdd'] * 1e3:.2f}")
+
+    jobs = [("nominal", VMID_SHARE, blocks, None), ("nominal_vl", VL_SHARE, blocks, None),
+            ("nominal_vh", VH_SHARE, blocks, None)]
+    jobs += [(f"seed_{seed:02d}", VMID_SHARE, drawn, seed) for seed in seeds]
+
+    def one(job):
+        name, share, netlist, seed = job
+        return zero_offset(corner, folder / name, netlist, rest, share, seed)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        found = list(pool.map(one, jobs))
+
+    nominal = dict(zip(("nominal", "nominal_vl", "nominal_vh"), found[:3]))
+    samples = found[3:]
+    figures = measure.statistics(samples, seeds)
+    print(f"offset_ps = {figures['offset'] * 1e12:.3f}")
+    print(f"mean_ps = {figures['mean'] * 1e12:.3f}")
+    print(f"sigma_ps = {figures['sigma'] * 1e12:.3f}")
+    print(f"worst_ps = {figures['worst'] * 1e12:.3f}")
+    print(f"worst_seed = {figures['worst_label']}")
+    print(f"nominal_ps = {nominal['nominal'] * 1e12:.3f}")
+    print(f"nominal_vl_ps = {nominal['nominal_vl'] * 1e12:.3f}")
+    print(f"nominal_vh_ps = {nominal['nominal_vh'] * 1e12:.3f}")
+    for seed, value in zip(seeds, samples):
+        print(f"seed {seed:2d}: {value * 1e12:8.3f} ps")
+    print(f"wall_s = {time.time() - started:.1f}")
+    print(f"cpu_s = {spicerun.child_cpu_seconds() - before:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, MeasureError) as error:
+        print(f"phase bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,237 @@
+# ---------------------------------------------------------------------------
+# test_phase.py  known answers for the static phase measurement
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import phase as bench                                     # noqa: E402
+from measure import MeasureError                                       # noqa: E402
+from measure.phase import (cycle_points, integral, record_points,      # noqa: E402
+                           statistics, zero_crossing)
+
+CASES  = Path(__file__).resolve().parent / "cases"
+PERIOD = 4e-9
+VDD    = 0.7
+ICP    = 36e-6
+RESET  = 40e-12
+PS     = 1e-12
+
+
+def pump_record(offsets, up=ICP, down=ICP, first=0.5e-9, step=0.1e-12):
+    """Time, ref and fb edges and pump current of an ideal tristate pump.
+
+    In each cycle the early edge starts its side's pulse, and both pulses
+    end RESET after the late edge.
+    """
+    t = np.arange(0.0, first + (len(offsets) + 0.5) * PERIOD, step)
+    current = np.zeros_like(t)
+    ref, fb = [], []
+    for cycle, offset in enumerate(offsets):
+        edge = first + cycle * PERIOD
+        ref.append(edge)
+        fb.append(edge + offset)
+        end = max(edge, edge + offset) + RESET
+        current += up * ((t >= edge) & (t < end))
+        current -= down * ((t >= edge + offset) & (t < end))
+    return t, current, ref, fb
+
+
+def clock(t, edges, width=PERIOD / 2, rise=20e-12):
+    """Trapezoid clock whose rising mid-level crossings are at edges."""
+    knots_t, knots_v = [t[0]], [0.0]
+    for edge in edges:
+        knots_t += [edge - rise / 2, edge + rise / 2, edge + width - rise / 2, edge + width + rise / 2]
+        knots_v += [0.0, VDD, VDD, 0.0]
+    knots_t.append(t[-1])
+    knots_v.append(0.0)
+    return np.interp(t, knots_t, knots_v)
+
+
+def write_record(path, t, ref, fb, current):
+    rows = ["time v(ref) v(fb) i(vsense)"]
+    rows += [f"{a:.9e} {b:.6e} {c:.6e} {d:.6e}" for a, b, c, d in zip(t, ref, fb, current)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+# ---------------------------------------------------------------------------
+# Charge a cycle
+# ---------------------------------------------------------------------------
+
+def test_integral_of_a_constant_current():
+    t = np.linspace(0, 4e-9, 9)
+    assert integral(t, np.full_like(t, 1e-6), 0.5e-9, 3.0e-9) == pytest.approx(2.5e-15)
+
+
+def test_integral_refuses_a_window_outside_the_record():
+    t = np.linspace(0, 4e-9, 9)
+    with pytest.raises(MeasureError):
+        integral(t, np.ones_like(t), -1e-9, 1e-9)
+
+
+def test_lagging_fb_gives_positive_offset_and_up_charge():
+    offsets = [0.0, 50 * PS, -50 * PS]
+    t, current, ref, fb = pump_record(offsets)
+    found, charges = cycle_points(t, current, ref, fb, PERIOD, [1, 2])
+    assert found == pytest.approx([50 * PS, -50 * PS], abs=1e-15)
+    assert charges == pytest.approx([ICP * 50 * PS, -ICP * 50 * PS], rel=0.02)
+
+
+def test_unequal_currents_charge_at_zero_offset():
+    # up 10 % strong: (3.6 uA) x (40 ps) left over at aligned edges
+    t, current, ref, fb = pump_record([0.0, 0.0], up=1.1 * ICP)
+    _, charges = cycle_points(t, current, ref, fb, PERIOD, [1])
+    assert charges[0] == pytest.approx(0.1 * ICP * RESET, rel=0.03)
+
+
+def test_cycle_without_fb_partner_fails():
+    t, current, ref, fb = pump_record([0.0, 0.0])
+    with pytest.raises(MeasureError):
+        cycle_points(t, current, ref, [fb[0]], PERIOD, [1])
+    with pytest.raises(MeasureError):
+        cycle_points(t, current, ref, fb, PERIOD, [5])
+
+
+# ---------------------------------------------------------------------------
+# Zero crossing
+# ---------------------------------------------------------------------------
+
+def test_zero_crossing_known_answer():
+    offsets = np.array([-150, -30, 30, 150]) * PS
+    charges = ICP * (offsets + 12 * PS)
+    assert zero_crossing(offsets, charges) == pytest.approx(-12 * PS, abs=1e-3 * PS)
+
+
+def test_zero_crossing_takes_points_in_any_order():
+    offsets = np.array([30, -150, 150, -30]) * PS
+    charges = ICP * (offsets - 20 * PS)
+    assert zero_crossing(offsets, charges) == pytest.approx(20 * PS, abs=1e-3 * PS)
+
+
+def test_strong_up_current_puts_fb_ahead():
+    # up twice down: with fb ahead the charge is 2 I 40 ps - I (40 ps - d),
+    # zero at d = -40 ps
+    offsets = [-150 * PS, -30 * PS, 30 * PS, 150 * PS]
+    t, current, ref, fb = pump_record([0.0] + offsets, up=2 * ICP)
+    found, charges = cycle_points(t, current, ref, fb, PERIOD, [1, 2, 3, 4])
+    assert zero_crossing(found, charges) == pytest.approx(-40 * PS, abs=0.5 * PS)
+
+
+def test_falling_charge_is_refused():
+    offsets = np.array([-150, -30, 30, 150]) * PS
+    with pytest.raises(MeasureError):
+        zero_crossing(offsets, -ICP * offsets)
+
+
+def test_crossing_outside_the_range_is_refused():
+    offsets = np.array([-150, -30, 30, 150]) * PS
+    with pytest.raises(MeasureError):
+        zero_crossing(offsets, ICP * (offsets + 200 * PS))
+    with pytest.raises(MeasureError):
+        zero_crossing(offsets, ICP * (offsets - 200 * PS))
+
+
+def test_non_monotonic_charge_is_refused():
+    offsets = np.array([-150, -30, 30, 150]) * PS
+    charges = ICP * np.array([-150, 10, -5, 150]) * PS
+    with pytest.raises(MeasureError):
+        zero_crossing(offsets, charges)
+
+
+def test_zero_crossing_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        zero_crossing([0.0], [1.0])
+    with pytest.raises(MeasureError):
+        zero_crossing([0.0, 1.0, 2.0], [-1.0, 1.0])
+    with pytest.raises(MeasureError):
+        zero_crossing([0.0, float("nan")], [-1.0, 1.0])
+    with pytest.raises(MeasureError):
+        zero_crossing([0.0, 0.0], [-1.0, 1.0])
+
+
+# ---------------------------------------------------------------------------
+# Record files
+# ---------------------------------------------------------------------------
+
+def test_record_known_answer(tmp_path):
+    offsets = [0.0, -150 * PS, -30 * PS, 30 * PS, 150 * PS]
+    t, current, ref, fb = pump_record(offsets, down=2 * ICP)
+    path = tmp_path / "phase.dat"
+    write_record(path, t, clock(t, ref), clock(t, fb), current)
+    found, charges = record_points(path, VDD, PERIOD, [1, 2, 3, 4])
+    assert found == pytest.approx(offsets[1:], abs=0.05 * PS)
+    # down twice up: with fb behind the charge is I (40 ps + d) - 2 I 40 ps,
+    # zero at d = +40 ps
+    assert zero_crossing(found, charges) == pytest.approx(40 * PS, abs=0.5 * PS)
+
+
+@pytest.mark.parametrize("name", ["phase_garbled.dat", "phase_no_current.dat", "phase_missing.dat"])
+def test_bad_record_fails(name):
+    with pytest.raises(MeasureError):
+        record_points(CASES / name, VDD, PERIOD, [1])
+
+
+# ---------------------------------------------------------------------------
+# Spread over seeds
+# ---------------------------------------------------------------------------
+
+def test_statistics_known_answer():
+    values = np.array([10, 12, 14, 16, 18]) * PS
+    found = statistics(values, [1, 2, 3, 4, 5])
+    assert found["mean"] == pytest.approx(14 * PS)
+    assert found["sigma"] == pytest.approx(np.sqrt(10) * PS)
+    assert found["worst"] == pytest.approx(18 * PS)
+    assert found["worst_label"] == 5
+    assert found["offset"] == pytest.approx((14 + 3 * np.sqrt(10)) * PS)
+
+
+def test_worst_sample_in_both_orders():
+    values = [40 * PS, -50 * PS, 1 * PS]
+    assert statistics(values, ["a", "b", "c"])["worst"] == pytest.approx(-50 * PS)
+    assert statistics(values, ["a", "b", "c"])["worst_label"] == "b"
+    assert statistics(values[::-1], ["c", "b", "a"])["worst"] == pytest.approx(-50 * PS)
+    assert statistics(values[::-1], ["c", "b", "a"])["worst_label"] == "b"
+
+
+def test_worst_sample_can_exceed_three_sigma():
+    # one far sample among many equal ones: 3 sigma stays under it
+    values = [0.0] * 31 + [100 * PS]
+    found = statistics(values, range(1, 33))
+    assert found["offset"] == pytest.approx(100 * PS)
+    assert found["worst_label"] == 32
+
+
+def test_negative_mean_counts_by_magnitude():
+    found = statistics([-20 * PS, -22 * PS, -24 * PS], [1, 2, 3])
+    assert found["offset"] == pytest.approx(28 * PS)
+
+
+def test_statistics_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        statistics([1 * PS], [1])
+    with pytest.raises(MeasureError):
+        statistics([1 * PS, float("nan")], [1, 2])
+    with pytest.raises(MeasureError):
+        statistics([1 * PS, 2 * PS], [1])
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+
+def test_plan_measures_each_offset_once():
+    plan, measured = bench.cycle_offsets()
+    assert [plan[cycle] for cycle in measured] == list(bench.OFFSETS)
+    assert plan[:bench.WARM] == [0.0] * bench.WARM
+
+
+def test_split_netlist_refuses_a_missing_block(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pfd ref fb rst up upb dn dnb vdd vss\n.ends pfd\n")
+    with pytest.raises(Exception, match="lacks"):
+        bench.split_netlist(netlist, tmp_path)
