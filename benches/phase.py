@@ -44,15 +44,16 @@ WARM          = 1
 HOLD          = 1
 
 # A step bound of 10 ps or more stops the run with "timestep too small"
-# (node ibias) when the PFD fires, while 5 ps everywhere costs 800 steps a
-# quiet reference cycle. The quiet part of the cycle therefore steps at up
-# to MAX_STEP, and a PWL source on its own resistor puts breakpoints PACE
-# apart from just before each clock edge until the pulses and the PFD's
-# rearming are over.
+# (node ibias) while the PFD resets, which at slow ends up to 130 ps after
+# the later edge, and 5 ps everywhere costs 800 steps a quiet reference
+# cycle. The quiet part of the cycle therefore steps at up to MAX_STEP,
+# and a PWL source on its own resistor puts breakpoints PACE apart from
+# each clock edge at the source until the pulses and the PFD's rearming
+# are over. A run that stops anyway is rerun at PACE throughout.
 MAX_STEP      = 50e-12
 PACE          = 5e-12
-RISE_WINDOW   = (-20e-12, 120e-12)
-FALL_WINDOW   = (-20e-12, 60e-12)
+RISE_WINDOW   = (0.0, 200e-12)
+FALL_WINDOW   = (0.0, 60e-12)
 
 # Lock voltages as shares of vdd. The band search leaves vc1 anywhere in
 # the window, and the loop bench locks N = 24 within 45 mV of vmid, so the
@@ -143,7 +144,7 @@ def stop_time(offsets):
     return FIRST_EDGE + (len(offsets) + 0.5) * T_REF
 
 
-def phase_deck(corner, blocks, rest, share, seed=None):
+def phase_deck(corner, blocks, rest, share, seed=None, step=MAX_STEP):
     vdd = corner["vdd"]
     offsets, _ = cycle_offsets()
     level = share * vdd
@@ -152,7 +153,7 @@ def phase_deck(corner, blocks, rest, share, seed=None):
                       for bit, value in zip((4, 3, 2, 1, 0), bits(CODE)))
     saved = "v(ref) v(fb) v(up) v(dn) v(vctrl) v(vc1) i(vsense)"
     return f"""achtileclock static phase error at code {CODE}
-.param code={CODE} vctrl_share={share:.4f} seed={seed if seed is not None else 0} warm={WARM} hold={HOLD}
+.param code={CODE} vctrl_share={share:.4f} seed={seed if seed is not None else 0} warm={WARM} hold={HOLD} max_step={step:.1e}
 .param offset_first={OFFSETS[0]:.4e} offset_last={OFFSETS[-1]:.4e} offset_count={len(OFFSETS)}
 {seed_line}.include {corner['header']}
 .include {blocks}
@@ -217,7 +218,7 @@ Cw8   vmid  0 {{cwire}}
 set wr_singlescale
 set wr_vecnames
 save {saved}
-tran {MAX_STEP:.3e} {stop_time(offsets):.6e} 0 {MAX_STEP:.3e}
+tran {step:.3e} {stop_time(offsets):.6e} 0 {step:.3e}
 rusage all
 wrdata phase.dat {saved}
 echo SIMULATION DONE
@@ -234,7 +235,14 @@ def zero_offset(corner, folder, blocks, rest, share, seed=None):
     when fb lags ref."""
     folder = spicerun.prepare(folder)
     spicerun.write_describe(folder)
-    spicerun.run(folder, "phase.sp", phase_deck(corner, blocks, rest, share, seed))
+    try:
+        spicerun.run(folder, "phase.sp", phase_deck(corner, blocks, rest, share, seed))
+    except spicerun.SimulationError:
+        log = folder / "phase.log"
+        if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
+            raise
+        log.rename(folder / "phase_stopped.log")
+        spicerun.run(folder, "phase.sp", phase_deck(corner, blocks, rest, share, seed, PACE))
     _, measured = cycle_offsets()
     offsets, charges = measure.record_points(folder / "phase.dat", corner["vdd"], T_REF, measured)
     (folder / "charges.txt").write_text(
