@@ -27,6 +27,7 @@ LABELS = {
     "divider":      "divider edges",
     "total":        "total",
 }
+STYLES = {"ring_thermal": "--", "ring_flicker": "--", "divider": ":"}
 
 
 def read(path):
@@ -52,7 +53,7 @@ def main(folder, output=ROOT / "doc/phase_noise.png"):
     offsets = table.pop("offset_hz")
     figure, axes = plt.subplots(figsize=(6.4, 4.4))
     for name, values in table.items():
-        width, style = (1.6, "-") if name == "total" else (0.9, "--" if name.startswith("ring") else "-")
+        width, style = (1.6, "-") if name == "total" else (0.9, STYLES.get(name, "-"))
         axes.semilogx(offsets, values, style, linewidth=width, label=LABELS.get(name, name),
                       color="black" if name == "total" else None)
     axes.set_xlabel("offset from the carrier (Hz)")
