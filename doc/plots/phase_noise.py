@@ -61,8 +61,11 @@ def main(folder, output=ROOT / "doc/phase_noise.png"):
     axes.set_ylim(bottom=max(-160, np.floor(min(v.min() for v in table.values()) / 10) * 10))
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6, ncol=2)
+    run = Path(notes.get("run", folder))
+    if run.is_relative_to(ROOT):
+        run = run.relative_to(ROOT)
     axes.set_title(f"achtileclock phase noise at N = 24, {notes.get('corner', '?')} corner, "
-                   f"schematic, estimate\njitter bench, run folder {notes.get('run', folder)}, "
+                   f"schematic, estimate\njitter bench, run folder {run}, "
                    f"{notes.get('describe', '')}", fontsize=7)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
