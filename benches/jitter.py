@@ -47,9 +47,10 @@ XMU             = 0.45
 
 # Kicks go round the nodes a, b, c, one every KICK_GAP cycles. The gap's
 # 1/48 beyond 2.5 walks each node's kicks through 16 phases 1/16 apart.
-# A 1 fC kick moves the edges by about 0.7 ps at slow, which is linear
-# (2 fC gave twice the shift) and 500 times the step-to-step scatter of the
-# edge times. The phase settles within 1.5 cycles of a kick to under 1 %.
+# A 1 fC kick moves the edges by up to 0.8 ps at slow, several hundred
+# times the scatter of the edge times, and the phase settles to within 1 %
+# in 1.5 cycles. Kicks of 0.5 and 2 fC gave each node's mean and rms
+# sensitivity within 4 % of these.
 KICKS           = 48
 KICK_GAP        = 2.5 + 1 / 48
 KICK_CHARGE     = 1e-15
@@ -105,6 +106,17 @@ def _cpu():
         usage = resource.getrusage(who)
         total += usage.ru_utime + usage.ru_stime
     return total
+
+
+def noise_run(folder, name, text):
+    """A deck with .noise, refused unless ngspice used its Sparse solver,
+    since KLU gives wrong noise."""
+    seconds = spicerun.run(folder, name, text)
+    log = (Path(folder) / name).with_suffix(".log").read_text(errors="replace")
+    solvers = {line.strip() for line in log.splitlines() if "Direct Linear Solver" in line}
+    if not solvers or any("SPARSE" not in line for line in solvers):
+        raise BenchError(f"{folder}/{name} ran .noise with {', '.join(sorted(solvers)) or 'an unnamed solver'}")
+    return seconds
 
 
 def band_sources(band):
@@ -296,7 +308,7 @@ def ring_noise(corner, folder, lock, ring, spent):
     and the white and flicker spectra of the current into iband by group."""
     folder = spicerun.prepare(folder)
     spicerun.write_describe(folder)
-    spent.append(spicerun.run(folder, "noise.sp", noise_deck(corner, lock, ring["frozen"])))
+    spent.append(noise_run(folder, "noise.sp", noise_deck(corner, lock, ring["frozen"])))
 
     at = np.arange(PHASES) / PHASES
     white_total, flicker_total, frequencies = 0.0, None, None
@@ -471,7 +483,7 @@ def pfd_jitter(corner, folder, spent):
         points.append((key, values))
         edges[key] = vdd / 2 / slope
 
-    spent.append(spicerun.run(folder, "freeze.sp", pfd_freeze_deck(corner, internal, points)))
+    spent.append(noise_run(folder, "freeze.sp", pfd_freeze_deck(corner, internal, points)))
     log = (folder / "freeze.log").read_text(errors="replace")
     currents = {}
     for line in log.splitlines():
@@ -497,7 +509,7 @@ def reference_parts(corner, folder, lock, spent):
     width = blockfits.pfd_reset(corner, folder / "pfd_fit", spent)
     pump_folder = spicerun.prepare(folder / "pump_noise")
     spicerun.write_describe(pump_folder)
-    spent.append(spicerun.run(pump_folder, "pump.sp", pump_noise_deck(corner, lock)))
+    spent.append(noise_run(pump_folder, "pump.sp", pump_noise_deck(corner, lock)))
     raw = measure.read_ascii_raw(pump_folder / "pump.raw")
     return {"icp": (up[PUMP_CODE] + down[PUMP_CODE]) / 2, "reset": width,
             "pump": measure.contributions(raw, PUMP_GROUPS), "pump_frequency": raw["frequency"],
