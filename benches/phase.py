@@ -13,10 +13,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import spicerun, vco                 # noqa: E402
-from measure import MeasureError, waveform        # noqa: E402
+from measure import MeasureError                  # noqa: E402
 from measure import phase as measure              # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -35,7 +34,8 @@ EDGE          = 20e-12
 RESET_RELEASE = 50e-12
 FIRST_EDGE    = 0.5e-9
 
-# The offset (fb after ref, at the source) steps once a reference cycle.
+# The offset of fb after ref (positive when fb lags) steps once a reference
+# cycle at the sources, and is measured again at the PFD's pins.
 # Each offset is held for HOLD cycles and the charge of the last one is
 # taken, after WARM cycles at zero offset that let the pump's regulators
 # and dump follower take their pulse-to-pulse state.
@@ -144,7 +144,9 @@ def stop_time(offsets):
     return FIRST_EDGE + (len(offsets) + 0.5) * T_REF
 
 
-def phase_deck(corner, blocks, rest, share, seed=None, step=MAX_STEP):
+def phase_deck(corner, blocks, rest, share, seed=None, step=MAX_STEP, guess=None, start=False):
+    """The transient deck, or with start set a deck that writes every node
+    at the transient's operating point to start.dat."""
     vdd = corner["vdd"]
     offsets, _ = cycle_offsets()
     level = share * vdd
@@ -152,6 +154,15 @@ def phase_deck(corner, blocks, rest, share, seed=None, step=MAX_STEP):
     codes = "\n".join(f"vcode{bit} code{bit} 0 {vdd * value:.6g}"
                       for bit, value in zip((4, 3, 2, 1, 0), bits(CODE)))
     saved = "v(ref) v(fb) v(up) v(dn) v(vctrl) v(vc1) i(vsense)"
+    nodeset = ""
+    if guess:
+        pairs = [f"v({node})={value:.6f}" for node, value in sorted(guess.items())]
+        nodeset = "\n".join(".nodeset " + " ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6))
+    if start:
+        analysis = "save all\ntran 1e-13 2e-13\nwrdata start.dat all"
+    else:
+        analysis = (f"save {saved}\ntran {step:.3e} {stop_time(offsets):.6e} 0 {step:.3e}\n"
+                    f"rusage all\nwrdata phase.dat {saved}")
     return f"""achtileclock static phase error at code {CODE}
 .param code={CODE} vctrl_share={share:.4f} seed={seed if seed is not None else 0} warm={WARM} hold={HOLD} max_step={step:.1e}
 .param offset_first={OFFSETS[0]:.4e} offset_last={OFFSETS[-1]:.4e} offset_count={len(OFFSETS)}
@@ -212,15 +223,16 @@ Cw8   vmid  0 {{cwire}}
 * time-step breakpoints
 {pace_source(offsets)}
 
+* Newton from zero found no operating point at fast for some seeds (NaN on
+* the regulators' mirror nodes), so the bias and pump nodes start from the
+* nominal circuit's operating point at this corner.
+{nodeset}
 .ic v(vctrl)={level:.6f} v(vc1)={level:.6f}
 .options method=trap
 .control
 set wr_singlescale
 set wr_vecnames
-save {saved}
-tran {step:.3e} {stop_time(offsets):.6e} 0 {step:.3e}
-rusage all
-wrdata phase.dat {saved}
+{analysis}
 echo SIMULATION DONE
 .endc
 .end
@@ -230,19 +242,40 @@ echo SIMULATION DONE
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-def zero_offset(corner, folder, blocks, rest, share, seed=None):
+def starting_point(corner, folder, blocks, rest):
+    """Node voltages of the bias and pump at the nominal circuit's
+    operating point at vmid."""
+    folder = spicerun.prepare(folder)
+    spicerun.write_describe(folder)
+    spicerun.run(folder, "start.sp", phase_deck(corner, blocks, rest, VMID_SHARE, start=True))
+    # "all" repeats some names, so the first row is read here by position
+    lines = (folder / "start.dat").read_text().splitlines()
+    if len(lines) < 2 or len(lines[0].split()) != len(lines[1].split()):
+        raise spicerun.SimulationError(f"{folder / 'start.dat'} has no row to match its header")
+    try:
+        row = dict(zip(lines[0].split(), (float(value) for value in lines[1].split())))
+    except ValueError:
+        raise spicerun.SimulationError(f"{folder / 'start.dat'} holds a value that is not a number") from None
+    guess = {name: value for name, value in row.items()
+             if "#" not in name and (name.split(".")[0] in ("xpump", "xbias") or name in ("ibias", "nbias", "pbias"))}
+    if "ibias" not in guess or not any(name.startswith("xpump.") for name in guess):
+        raise spicerun.SimulationError(f"{folder / 'start.dat'} lacks the bias and pump nodes")
+    return guess
+
+
+def zero_offset(corner, folder, blocks, rest, share, seed=None, guess=None):
     """Offset (s) at which the net pump charge a cycle is zero, positive
     when fb lags ref."""
     folder = spicerun.prepare(folder)
     spicerun.write_describe(folder)
     try:
-        spicerun.run(folder, "phase.sp", phase_deck(corner, blocks, rest, share, seed))
+        spicerun.run(folder, "phase.sp", phase_deck(corner, blocks, rest, share, seed, guess=guess))
     except spicerun.SimulationError:
         log = folder / "phase.log"
         if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
             raise
         log.rename(folder / "phase_stopped.log")
-        spicerun.run(folder, "phase.sp", phase_deck(corner, blocks, rest, share, seed, PACE))
+        spicerun.run(folder, "phase.sp", phase_deck(corner, blocks, rest, share, seed, PACE, guess))
     _, measured = cycle_offsets()
     offsets, charges = measure.record_points(folder / "phase.dat", corner["vdd"], T_REF, measured)
     (folder / "charges.txt").write_text(
@@ -272,9 +305,11 @@ def main():
             ("nominal_vh", VH_SHARE, blocks, None)]
     jobs += [(f"seed_{seed:02d}", VMID_SHARE, drawn, seed) for seed in seeds]
 
+    guess = starting_point(corner, folder / "start", blocks, rest)
+
     def one(job):
         name, share, netlist, seed = job
-        return zero_offset(corner, folder / name, netlist, rest, share, seed)
+        return zero_offset(corner, folder / name, netlist, rest, share, seed, guess)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         found = list(pool.map(one, jobs))
