@@ -208,12 +208,12 @@ def pfd_reset(corner, folder, spent=None):
 # ---------------------------------------------------------------------------
 # Comparator trips
 # ---------------------------------------------------------------------------
-def bisection(output, side, low, high, asserted_above, vdd):
+def bisection(output, side, low, high, asserted_above, vdd, initial=""):
     """Control lines that bisect vc1 between low and high on one output.
 
     Each step starts from the operating point with ref high, so the
     StrongARM is in reset as after a whole high phase, and reads the output
-    after one falling edge.
+    after one falling edge. initial="uic" starts each step from zero instead.
     """
     keep = "hi" if asserted_above else "lo"
     other = "lo" if asserted_above else "hi"
@@ -225,7 +225,7 @@ while step < {TRIP_STEPS}
   let middle = ($lo + $hi) / 2
   set middle = "$&middle"
   alter vvc1 dc = $middle
-  tran {TRIP_STEP / 4:.3e} {DECIDE_STOP:.3e} 0 {TRIP_STEP:.3e}
+  tran {TRIP_STEP / 4:.3e} {DECIDE_STOP:.3e} 0 {TRIP_STEP:.3e}{" " + initial if initial else ""}
   let decided = v({output})[length(v({output})) - 1]
   if decided > {vdd / 2:.6g}
     set {keep} = $middle
@@ -238,11 +238,11 @@ end
 echo fit trip {side} $lo $hi"""
 
 
-def comparator_deck(corner):
+def comparator_deck(corner, initial=""):
     vdd = corner["vdd"]
     vl, vh = VL_SHARE * vdd, VH_SHARE * vdd
-    above = bisection("above", "above", vh - TRIP_SPAN / 2, vh + TRIP_SPAN / 2, True, vdd)
-    below = bisection("below", "below", vl - TRIP_SPAN / 2, vl + TRIP_SPAN / 2, False, vdd)
+    above = bisection("above", "above", vh - TRIP_SPAN / 2, vh + TRIP_SPAN / 2, True, vdd, initial)
+    below = bisection("below", "below", vl - TRIP_SPAN / 2, vl + TRIP_SPAN / 2, False, vdd, initial)
     return f"""achtileclock window comparator trips
 .param vdd_share_low={VL_SHARE} vdd_share_high={VH_SHARE} span={TRIP_SPAN} steps={TRIP_STEPS} fall={FALL_AT:.1e}
 .include {corner['header']}
@@ -279,7 +279,18 @@ def comparator_trips(corner, folder, spent=None):
     """(vl, vmid, vh) in V: vc1 at which below and above change on a
     falling ref edge, and the ladder's middle tap."""
     folder = describe(folder)
-    seconds = spicerun.run(folder, "window.sp", comparator_deck(corner))
+
+    # At -40 C with ss devices, or ff devices and slow passives, the
+    # operating point of the held latches fails at some vc1 steps. The fit
+    # is then rerun with every step started from zero, which moves the trips
+    # by under 1 mV where both starts work.
+    try:
+        seconds = spicerun.run(folder, "window.sp", comparator_deck(corner))
+    except spicerun.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        (folder / "window.log").rename(folder / "window_no_operating_point.log")
+        seconds = spicerun.run(folder, "window.sp", comparator_deck(corner, initial="uic"))
     if spent is not None:
         spent.append(seconds)
     return fits.trip_points(fits.read_trips(folder / "window.log"))
