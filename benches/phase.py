@@ -39,7 +39,7 @@ FIRST_EDGE    = 0.5e-9
 # Each offset is held for HOLD cycles and the charge of the last one is
 # taken, after WARM cycles at zero offset that let the pump's regulators
 # and dump follower take their pulse-to-pulse state.
-OFFSETS       = (-150e-12, -30e-12, 30e-12, 150e-12)
+OFFSETS       = (-250e-12, -30e-12, 30e-12, 250e-12)
 WARM          = 1
 HOLD          = 1
 
