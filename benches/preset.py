@@ -25,6 +25,13 @@ T_REF         = 4e-9
 RATIO         = 24
 RATIOS        = range(12, 25)
 T_STEP        = 2.5e-12
+# Start and step of each try of a run that stops with "timestep too small".
+# Below 0 C at ss, or at ff with slow passives, ngspice finds no operating
+# point for the window comparator's held latches, so the second try starts
+# from zero (uic) with both resets held high for the first nanosecond. At ff,
+# -40 C and slow passives that run then stopped 5 ns after the PFD's release
+# with the kit's schematic cells, and passed at half the step.
+TRIES         = (("", 1.0), ("uic", 1.0), ("uic", 0.5))
 # The logic needs seven reference edges after rst_n to write the band table
 # and CTRL. The first six come every 0.5 ns, as in the loop bench's transistor
 # run, and the write edge follows at 3.75 ns; the reference then runs at
@@ -89,7 +96,7 @@ def corner_lines(values):
             f"cwire={values['cwire']} sigma_vt={values['sigma_vt']}")
 
 
-def deck(kit, ratio, corner="typical"):
+def deck(kit, ratio, corner="typical", initial="", step=T_STEP):
     values = vco.corner_values(corner)
     vdd = values["vdd"]
     vmid = vdd / 2
@@ -101,7 +108,7 @@ def deck(kit, ratio, corner="typical"):
     logic_nodes = [f"l{name}_logic" if name in HELD else f"l{name}" for name in LOGIC_OUTPUTS]
     return f"""achtileclock preset release at N = {ratio}
 .param ratio={ratio} fclk={1 / period:.6e} clock_start={start:.6e} warm_band={WARM_BAND}
-.param start_offset={START_OFFSET} t_stop={STOP:.4e} tstep={T_STEP:.3e}
+.param start_offset={START_OFFSET} t_stop={STOP:.4e} tstep={step:.3e}
 {corner_lines(values)}
 
 * stand-ins
@@ -164,12 +171,27 @@ Abridge_out [{' '.join('d' + name for name in LOGIC_OUTPUTS)}] [{' '.join(logic_
 set wr_singlescale
 set wr_vecnames
 save {saved}
-tran {T_STEP / 5:.4e} {STOP:.4e} 0 {T_STEP:.4e}
+tran {step / 5:.4e} {STOP:.4e} 0 {step:.4e}{" " + initial if initial else ""}
 wrdata preset.dat {saved}
 echo SIMULATION DONE
 .endc
 .end
 """
+
+
+def run_tries(folder, kit, ratio, corner):
+    """CPU seconds of the run, through TRIES until one finishes."""
+    seconds = 0.0
+    for attempt, (initial, share) in enumerate(TRIES, 1):
+        before = spicerun.child_cpu_seconds()
+        try:
+            spicerun.run(folder, "preset.sp", deck(kit, ratio, corner, initial, T_STEP * share))
+            return seconds + spicerun.child_cpu_seconds() - before
+        except spicerun.SimulationError as error:
+            seconds += spicerun.child_cpu_seconds() - before
+            if "timestep too small" not in str(error).lower() or attempt == len(TRIES):
+                raise
+            (Path(folder) / "preset.log").rename(Path(folder) / f"preset_stopped_{attempt}.log")
 
 
 def main(folder, ratio=RATIO, corner="typical"):
@@ -184,7 +206,7 @@ def main(folder, ratio=RATIO, corner="typical"):
                     "-DPRESET_WRITE", "-s", "loop_logic", "-o", "preset_logic.vvp",
                     str(ROOT / "benches/loop/loop_logic.sv")] + sources,
                    cwd=folder, check=True)
-    seconds = spicerun.run(folder, "preset.sp", deck(kit, ratio, corner))
+    seconds = run_tries(folder, kit, ratio, corner)
 
     table = read_wrdata(folder / "preset.dat")
     t = table["time"]

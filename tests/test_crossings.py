@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import blockfits, crossings, spicerun, vco                # noqa: E402
+from benches import blockfits, crossings, preset, spicerun, vco        # noqa: E402
 
 CASES  = Path(__file__).resolve().parent / "cases"
 LIMITS = CASES / "crossings_limits.toml"
@@ -133,3 +133,51 @@ def test_comparator_fit_other_failures_stand(tmp_path, monkeypatch):
     fake_runs(monkeypatch, "window.sp failed (exit 1): no such model")
     with pytest.raises(spicerun.SimulationError, match="no such model"):
         blockfits.comparator_trips(CORNER, tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Preset run tries
+# ---------------------------------------------------------------------------
+def preset_runs(monkeypatch, errors):
+    decks = []
+
+    def run(folder, name, text):
+        decks.append(text)
+        (Path(folder) / "preset.log").write_text("log\n")
+        if len(decks) <= len(errors):
+            raise spicerun.SimulationError(errors[len(decks) - 1])
+        return 1.0
+
+    monkeypatch.setattr(preset.spicerun, "run", run)
+    return decks
+
+
+def tran_line(text):
+    [line] = [line for line in text.splitlines() if line.startswith("tran ")]
+    return line
+
+
+def test_preset_tries_zero_start_then_half_step(tmp_path, monkeypatch):
+    stop = "preset.sp: Error: Transient op failed, timestep too small"
+    decks = preset_runs(monkeypatch, [stop, "doAnalyses: TRAN:  Timestep too small; time = 2.66e-08"])
+    preset.run_tries(tmp_path, "/kit.sp", 24, "fast_passives")
+    assert [tran_line(text).split()[4:] for text in decks] == [["2.5000e-12"], ["2.5000e-12", "uic"],
+                                                               ["1.2500e-12", "uic"]]
+    assert ".temp -40" in decks[0] and "rscale=1.2" in decks[0]
+    assert sorted(path.name for path in tmp_path.glob("preset_stopped_*.log")) == \
+        ["preset_stopped_1.log", "preset_stopped_2.log"]
+
+
+def test_preset_first_run_that_finishes_ends_the_tries(tmp_path, monkeypatch):
+    decks = preset_runs(monkeypatch, [])
+    preset.run_tries(tmp_path, "/kit.sp", 24, "typical")
+    assert len(decks) == 1 and " uic" not in tran_line(decks[0])
+
+
+def test_preset_other_failures_and_the_last_try_stand(tmp_path, monkeypatch):
+    preset_runs(monkeypatch, ["preset.sp failed (exit 1): no such vector"])
+    with pytest.raises(spicerun.SimulationError, match="no such vector"):
+        preset.run_tries(tmp_path, "/kit.sp", 24, "typical")
+    preset_runs(monkeypatch, ["timestep too small"] * 3)
+    with pytest.raises(spicerun.SimulationError, match="timestep too small"):
+        preset.run_tries(tmp_path, "/kit.sp", 24, "typical")
