@@ -2,6 +2,7 @@
 # ---------------------------------------------------------------------------
 # spur.py  reference spur at N = 24 on transistors
 # ---------------------------------------------------------------------------
+import re
 import sys
 from pathlib import Path
 
@@ -29,11 +30,16 @@ T_REF          = 1 / F_REF
 EDGE           = 20e-12
 SOURCE_R       = 100
 
-# ref and fb start high, so the window comparator starts in reset and the
-# PFD's arms precharge on the first fall, and the PFD leaves reset before
-# the first rising edge.
-FIRST_FALL     = 0.25e-9
-RESET_RELEASE  = 0.5e-9
+# ngspice finds no operating point of the whole deck at slow and -40 C, so
+# every run starts from initial conditions: the bias nodes from an operating
+# point of the bias cell alone, vc1 and vctrl at the lock voltage and the
+# rest from zero. The pump's regulators and follower settle within 5 ns
+# (slow, -40 C), and the clocks start after START. ref and fb start high, so
+# the window comparator starts in reset and the PFD's arms precharge on the
+# first fall, and the PFD leaves reset before the first rising edge.
+START          = 8e-9
+FIRST_FALL     = START + 0.25e-9
+RESET_RELEASE  = START + 0.5e-9
 FIRST_RISE     = FIRST_FALL + T_REF / 2
 
 # Filter charge and ripple windows start a quarter period ahead of a rising
@@ -81,7 +87,7 @@ def clock_source(name, vdd, offsets):
     return f"v{name} {name}src 0 PWL(\n{body})"
 
 
-def deck(corner, lock, offsets, title, step):
+def deck(corner, lock, bias, offsets, title, step):
     vdd = corner["vdd"]
     stop = FIRST_RISE + len(offsets) * T_REF
     levels = "\n".join(f"vcode{bit} code{bit} 0 {vdd * (CODE >> bit & 1):.6g}" for bit in range(5))
@@ -99,6 +105,7 @@ def deck(corner, lock, offsets, title, step):
 *   Rpbias      1 MOhm to vdd in place of the band DAC's gate load on pbias
 *   Cring       {VCTRL_LOAD * 1e15:g} fF on vctrl in place of the ring's fine-path input
 *   kit cells   schematic view from the kit's CDL
+*   .ic         bias nodes from the bias cell's own operating point
 .include {corner['header']}
 .include {corner['netlist']}
 
@@ -143,17 +150,39 @@ Cw11 above   0 {{cwire}}
 Cw12 below   0 {{cwire}}
 Cw13 ibias   0 {{cwire}}
 
-.ic v(vc1)={lock['vlock']:.6f} v(vctrl)={lock['vlock']:.6f}
-* The window latches would sit at their metastable point in the operating
-* point, and setting their complements as well made the matrix singular at fast.
-.ic v(above)=0 v(below)=0
+.ic v(vc1)={lock['vlock']:.6f} v(vctrl)={lock['vlock']:.6f} v(above)=0 v(below)=0
+.ic v(ibias)={bias['ibias']:.6f} v(nbias)={bias['nbias']:.6f} v(xbias.pdiode)={bias['pdiode']:.6f}
+.ic v(pbias)={bias['pbias']:.6f} v(vdd)={vdd} v(vdrv)={vdd}
 .options method=trap chgtol={CHGTOL:g}
 .control
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(fb) v(vc1) v(vctrl) v(up) v(dn)
-tran {step / 5:.3e} {stop:.6e} 0 {step:.3e}
+tran {step / 5:.3e} {stop:.6e} 0 {step:.3e} uic
 wrdata spur.dat v(ref) v(fb) v(vc1) v(vctrl) v(up) v(dn)
+echo SIMULATION DONE
+.endc
+.end
+"""
+
+
+def bias_deck(corner):
+    vdd = corner["vdd"]
+    return f"""achtileclock bias cell operating point for the spur runs
+.param ibias=10u
+* stand-ins
+*   vdd         ideal supply
+*   ib          ideal 10 uA source, the tile's trimmed bias
+*   Rpbias      1 MOhm to vdd in place of the band DAC's gate load on pbias
+.include {corner['header']}
+.include {corner['netlist']}
+vdd   vdd  0 {vdd}
+ib    vdd  ibias 10u
+Xbias ibias nbias pbias vdd 0 bias
+Rpbias pbias vdd 1meg
+.control
+op
+print v(ibias) v(nbias) v(xbias.pdiode) v(pbias)
 echo SIMULATION DONE
 .endc
 .end
@@ -163,6 +192,21 @@ echo SIMULATION DONE
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
+def bias_point(corner, folder, spent):
+    folder = spicerun.prepare(folder)
+    spicerun.write_describe(folder)
+    spent.append(spicerun.run(folder, "bias.sp", bias_deck(corner)))
+    output = (folder / "bias.log").read_text(errors="replace")
+    values = {}
+    for name, key in (("v(ibias)", "ibias"), ("v(nbias)", "nbias"),
+                      ("v(xbias.pdiode)", "pdiode"), ("v(pbias)", "pbias")):
+        match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE)
+        if not match:
+            raise BenchError(f"{folder / 'bias.log'}: no {name} in the operating point")
+        values[key] = float(match.group(1))
+    return values
+
+
 def rising_edge(cycle):
     return FIRST_RISE + cycle * T_REF
 
@@ -171,12 +215,12 @@ def quiet_time(cycle):
     return rising_edge(cycle) - SAMPLE_LEAD
 
 
-def run(corner, folder, lock, offsets, title, spent):
+def run(corner, folder, lock, bias, offsets, title, spent):
     folder = spicerun.prepare(folder)
     spicerun.write_describe(folder)
     cells = spicerun.with_schematic_cells(corner["netlist"], folder, KIT_CELLS)
     for attempt, factor in enumerate(RETRY):
-        text = deck(dict(corner, netlist=str(cells)), lock, offsets, title, MAX_STEP * factor)
+        text = deck(dict(corner, netlist=str(cells)), lock, bias, offsets, title, MAX_STEP * factor)
         before = spicerun.child_cpu_seconds()
         try:
             spicerun.run(folder, "spur.sp", text)
@@ -192,11 +236,11 @@ def run(corner, folder, lock, offsets, title, spent):
     return waveform.read_wrdata(folder / "spur.dat")
 
 
-def zero_offset(corner, folder, lock, c1, c2, spent):
+def zero_offset(corner, folder, lock, bias, c1, c2, spent):
     """Offset of fb behind ref at which the pump's net charge a cycle is
     zero, from the charge at each probe offset."""
     offsets = [offset for offset in PROBE_OFFSETS for _ in range(PROBE_CYCLES)]
-    table = run(corner, folder, lock, offsets, f"achtileclock pump charge at two fb offsets, N = {N}", spent)
+    table = run(corner, folder, lock, bias, offsets, f"achtileclock pump charge at two fb offsets, N = {N}", spent)
     points = []
     for segment, offset in enumerate(PROBE_OFFSETS):
         first = segment * PROBE_CYCLES + PROBE_SKIP
@@ -223,12 +267,13 @@ def spur_bench(corner, folder):
     c2 += VCTRL_LOAD + corner["cwire"]
 
     # fb offset of zero net charge
-    offset, slope = zero_offset(corner, folder / "probe", lock, c1, c2, spent)
+    bias = bias_point(corner, folder / "bias", spent)
+    offset, slope = zero_offset(corner, folder / "probe", lock, bias, c1, c2, spent)
     print(f"pump_slope_ua = {slope * 1e6:.3f}")
 
     # held run at that offset
     cycles = SETTLE_CYCLES + MEASURE_CYCLES
-    table = run(corner, folder / "held", lock, [offset] * cycles,
+    table = run(corner, folder / "held", lock, bias, [offset] * cycles,
                 f"achtileclock PFD, pump and filter held in lock at N = {N}", spent)
     start = quiet_time(SETTLE_CYCLES)
     stop = start + MEASURE_CYCLES * T_REF
