@@ -284,15 +284,16 @@ def comparator_trips(corner, folder, spent=None):
     # operating point of the held latches fails at some vc1 steps. The fit
     # is then rerun with every step started from zero, which moves the trips
     # by under 1 mV where both starts work.
+    before = spicerun.child_cpu_seconds()
     try:
-        seconds = spicerun.run(folder, "window.sp", comparator_deck(corner))
+        spicerun.run(folder, "window.sp", comparator_deck(corner))
     except spicerun.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
         (folder / "window.log").rename(folder / "window_no_operating_point.log")
-        seconds = spicerun.run(folder, "window.sp", comparator_deck(corner, initial="uic"))
+        spicerun.run(folder, "window.sp", comparator_deck(corner, initial="uic"))
     if spent is not None:
-        spent.append(seconds)
+        spent.append(spicerun.child_cpu_seconds() - before)
     return fits.trip_points(fits.read_trips(folder / "window.log"))
 
 
