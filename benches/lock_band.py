@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import blockfits, spicerun, vco      # noqa: E402
+from benches.loop import BenchError as LoopBenchError  # noqa: E402
 from benches.loop import lock_point               # noqa: E402
 from benches.model_stage import FIRST_UP, MID_BAND  # noqa: E402
 from measure import MeasureError                  # noqa: E402
@@ -43,17 +44,18 @@ def _cpu():
 # ---------------------------------------------------------------------------
 # Band choice
 # ---------------------------------------------------------------------------
-# The answer is that of model_stage.fit_bands with loop.lock_point: the band
-# nearest vmid among bands MID_BAND up to the first band that reaches the
-# target at VH, plus one, and at least the first FIRST_UP bands. Only the
-# bands that can hold the nearest lock point are measured. Band frequencies
-# rise with the code at every vctrl, so a band below one that misses the
-# target at VH misses it too.
+# The answer is that of the loop bench, loop.lock_point over the bands that
+# model_stage measures: the band nearest vmid whose lock point lies inside
+# the window, among every band below MID_BAND and, above it, the bands up to
+# the first one that reaches the target at VH, plus one, and at least the
+# first FIRST_UP bands. Band frequencies rise with the code at every vctrl,
+# so lock voltages fall as the band rises, and only the two bands on either
+# side of vmid need measuring.
 
 def first_reaching(measured, target):
     """The first band from MID_BAND up that reaches target at VH, or None
     while the bands below the lowest one found are not yet known."""
-    reaching = sorted(band for band, row in measured.items() if row[-1] >= target)
+    reaching = sorted(band for band, row in measured.items() if band >= MID_BAND and row[-1] >= target)
     if not reaching:
         return None
     band = reaching[0]
@@ -63,7 +65,19 @@ def first_reaching(measured, target):
 
 
 def last_candidate(first):
+    if first is None:
+        return TOP_BAND
     return min(TOP_BAND, max(first + 1, MID_BAND + FIRST_UP - 1))
+
+
+def above_vmid(row, target, points, vmid):
+    """True when the band's lock point lies at or above vmid, or the band
+    cannot reach the target at all."""
+    if row[-1] < target:
+        return True
+    if row[0] > target:
+        return False
+    return np.interp(target, row, points) >= vmid
 
 
 def wanted(measured, target, points, vmid):
@@ -71,10 +85,9 @@ def wanted(measured, target, points, vmid):
     if not measured:
         raise LockBandError("no band measured")
     order = sorted(measured)
-    first = first_reaching(measured, target)
 
     # no band reaches the target yet: go up by the measured step
-    if first is None and all(measured[band][-1] < target for band in order):
+    if all(measured[band][-1] < target for band in order):
         top = order[-1]
         if top == TOP_BAND:
             raise LockBandError(f"band {TOP_BAND} does not reach {target / 1e9:.3f} GHz at VH")
@@ -89,19 +102,25 @@ def wanted(measured, target, points, vmid):
         return [band for band in range(guess - BELOW, guess + ABOVE + 1)
                 if top < band <= TOP_BAND and band not in measured]
 
-    # the band below the lowest reaching one is unknown
-    if first is None:
-        lowest = min(band for band in order if measured[band][-1] >= target)
-        return [band for band in (lowest - 2, lowest - 1) if band >= MID_BAND and band not in measured]
+    # the pair of bands on either side of vmid
+    high = [band for band in order if above_vmid(measured[band], target, points, vmid)]
+    low = [band for band in order if band not in high]
+    if not high:
+        bottom = order[0]
+        if bottom == 0:
+            return []
+        return [band for band in (bottom - 2, bottom - 1) if band >= 0]
+    upper = max(high) + 1
+    if upper <= last_candidate(first_reaching(measured, target)) and upper not in measured:
+        return [upper]
+    if low and min(low) != max(high) + 1:
+        return [band for band in range(max(high) + 1, min(low)) if band not in measured]
 
-    # Lock voltages fall as the band rises, so the bands above the first
-    # whose lock point lies under vmid can only lie further from it.
-    for band in range(first, last_candidate(first) + 1):
-        if band not in measured:
-            return [band]
-        row = measured[band]
-        if row[0] > target or np.interp(target, row, points) <= vmid:
-            break
+    # the band below the lowest reaching one settles the upper limit
+    first = first_reaching(measured, target)
+    lowest = [band for band in order if band >= MID_BAND and measured[band][-1] >= target]
+    if first is None and lowest and lowest[0] - 1 not in measured:
+        return [lowest[0] - 1]
     return []
 
 
@@ -111,7 +130,7 @@ def estimate(measured, target):
     step = (f_high - f_low) / (high - low)
     if step <= 0:
         raise LockBandError("band frequencies do not rise with the band code")
-    return min(TOP_BAND, max(MID_BAND, math.ceil(low + (target - f_low) / step)))
+    return min(TOP_BAND, max(0, math.ceil(low + (target - f_low) / step)))
 
 
 # ---------------------------------------------------------------------------
@@ -139,7 +158,7 @@ def lock_band(corner, folder, n=24, spent=None):
 
     # whole rows around the estimate, then any band still wanted
     measured = {}
-    bands = list(range(max(MID_BAND, guess - BELOW), min(TOP_BAND, guess + ABOVE) + 1))
+    bands = list(range(max(0, guess - BELOW), min(TOP_BAND, guess + ABOVE) + 1))
     chunk = 0
     while bands:
         rows = vco.band_table(corner, folder / f"chunk{chunk}", points, bands, workers=1)
@@ -147,21 +166,24 @@ def lock_band(corner, folder, n=24, spent=None):
         bands = wanted(measured, target, points, vmid)
         chunk += 1
 
-    first = first_reaching(measured, target)
-    allowed = [band for band in measured if first <= band <= last_candidate(first)]
-    params = {"f_ref": F_REF, "vctrl_points": points, "vl": vl, "vmid": vmid, "vh": vh,
-              "band_freq": [measured.get(band, [1.0] * len(points)) for band in range(TOP_BAND + 1)]}
-    band, vlock, kvco = lock_point(params, n, allowed)
-
     seconds = _cpu() - before
     if spent is not None:
         spent.append(seconds)
-    print(f"lock band {band} at {vlock * 1e3:.2f} mV, KVCO {kvco / 1e9:.3f} GHz/V, "
-          f"window {vl * 1e3:.2f} / {vmid * 1e3:.2f} / {vh * 1e3:.2f} mV, "
-          f"bands {', '.join(str(b) for b in sorted(measured))} measured, first estimate {guess}")
+    print(f"window {vl * 1e3:.2f} / {vmid * 1e3:.2f} / {vh * 1e3:.2f} mV, first estimate band {guess}, "
+          f"band rows in GHz at " + ", ".join(f"{v * 1e3:.1f}" for v in points) + " mV:")
     for number, row in sorted(measured.items()):
-        print(f"  band {number:2d}  " + "  ".join(f"{f / 1e9:.5f}" for f in row) + " GHz")
+        print(f"  band {number:2d}  " + "  ".join(f"{f / 1e9:.5f}" for f in row))
     print(f"lock_band_cpu_s = {seconds:.1f}")
+
+    first = first_reaching(measured, target)
+    allowed = [band for band in measured if band <= last_candidate(first)]
+    params = {"f_ref": F_REF, "vctrl_points": points, "vl": vl, "vmid": vmid, "vh": vh,
+              "band_freq": [measured.get(band, [1.0] * len(points)) for band in range(TOP_BAND + 1)]}
+    try:
+        band, vlock, kvco = lock_point(params, n, allowed)
+    except LoopBenchError as error:
+        raise LockBandError(str(error)) from None
+    print(f"lock band {band} at {vlock * 1e3:.2f} mV, KVCO {kvco / 1e9:.3f} GHz/V")
     return {"n": n, "band": band, "vlock": vlock, "kvco": kvco, "f_lock": target,
             "vl": vl, "vmid": vmid, "vh": vh, "points": points,
             "measured": {band: list(row) for band, row in sorted(measured.items())},
