@@ -105,21 +105,21 @@ def test_garbled_value_fails():
 def test_table_margins_and_changes(tmp_path):
     status, text = run_table(tmp_path)
     cells = table_rows(text)
-    assert cells[("range_low", "typical")][3:] == ["1.9", "1.7", "+1.1", "+1.3", "+0.2"]
-    assert cells[("range_high", "typical")][3:] == ["7.4", "6.9", "+1.4", "+0.9", "-0.5"]
-    assert cells[("range_low", "slow")][3:] == ["1.8", "1.6", "+1.2", "+1.4", "+0.2"]
+    assert cells[("range_low", "typical")][3:] == ["1.9", "1.7", "+1.1", "+1.3", "+0.2", "+18.2"]
+    assert cells[("range_high", "typical")][3:] == ["7.4", "6.9", "+1.4", "+0.9", "-0.5", "-35.7"]
+    assert cells[("range_low", "slow")][3:] == ["1.8", "1.6", "+1.2", "+1.4", "+0.2", "+16.7"]
     assert text.startswith("Before\n") and text.endswith("After\n")
 
 
 def test_missing_figure_is_printed_missing_and_fails(tmp_path):
     status, text = run_table(tmp_path)
-    assert table_rows(text)[("range_high", "slow")][3:] == ["6.5", "missing", "+0.5", "missing", "missing"]
+    assert table_rows(text)[("range_high", "slow")][3:] == ["6.5", "missing", "+0.5", "missing", "missing", "missing"]
     assert status == 1
 
 
 def test_complete_table_passes(tmp_path):
     status, text = run_table(tmp_path, slow_values="wire_load_slow.csv")
-    assert table_rows(text)[("range_high", "slow")][3:] == ["6.5", "6.2", "+0.5", "+0.2", "-0.3"]
+    assert table_rows(text)[("range_high", "slow")][3:] == ["6.5", "6.2", "+0.5", "+0.2", "-0.3", "-60.0"]
     assert "missing" not in text
     assert status == 0
 
@@ -134,13 +134,13 @@ def test_missing_run_is_printed_missing(tmp_path):
                              "--limits", str(CASES / "wire_load_limits.toml"),
                              "--config", str(CASES / "wire_load_config.toml")])
     cells = table_rows(document.read_text())
-    assert cells[("range_low", "typical")][-4:] == ["missing", "+1.1", "missing", "missing"]
+    assert cells[("range_low", "typical")][4:] == ["missing", "+1.1", "missing", "missing", "missing"]
     assert status == 1
 
 
 def test_logic_rows_say_no_corner(tmp_path):
     _, text = run_table(tmp_path)
-    assert table_rows(text)[("logic_failed", "typical")][3:] == ["0", "no corner", "0", "n/a", "n/a"]
+    assert table_rows(text)[("logic_failed", "typical")][3:] == ["0", "no corner", "0", "n/a", "n/a", "n/a"]
     assert "no wire load reaches its rows" in text
 
 
