@@ -144,9 +144,10 @@ def stop_time(offsets):
     return FIRST_EDGE + (len(offsets) + 0.5) * T_REF
 
 
-def phase_deck(corner, blocks, rest, share, seed=None, step=MAX_STEP, guess=None, start=False):
+def phase_deck(corner, blocks, rest, share, seed=None, step=MAX_STEP, guess=None, start=False, initial=None):
     """The transient deck, or with start set a deck that writes every node
-    at the transient's operating point to start.dat."""
+    at the transient's operating point to start.dat. With initial given, the
+    transient starts from those node voltages and finds no operating point."""
     vdd = corner["vdd"]
     offsets, _ = cycle_offsets()
     level = share * vdd
@@ -158,10 +159,16 @@ def phase_deck(corner, blocks, rest, share, seed=None, step=MAX_STEP, guess=None
     if guess:
         pairs = [f"v({node})={value:.6f}" for node, value in sorted(guess.items())]
         nodeset = "\n".join(".nodeset " + " ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6))
+    held = {"vctrl": level, "vc1": level}
+    if initial:
+        held = {**initial, **held}
+    pairs = [f"v({node})={value:.6f}" for node, value in held.items()]
+    conditions = "\n".join(".ic " + " ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6))
     if start:
         analysis = "save all\ntran 1e-13 2e-13\nwrdata start.dat all"
     else:
-        analysis = (f"save {saved}\ntran {step:.3e} {stop_time(offsets):.6e} 0 {step:.3e}\n"
+        analysis = (f"save {saved}\ntran {step:.3e} {stop_time(offsets):.6e} 0 {step:.3e}"
+                    f"{' uic' if initial else ''}\n"
                     f"rusage all\nwrdata phase.dat {saved}")
     return f"""achtileclock static phase error at code {CODE}
 .param code={CODE} vctrl_share={share:.4f} seed={seed if seed is not None else 0} warm={WARM} hold={HOLD} max_step={step:.1e}
@@ -225,9 +232,12 @@ Cw8   vmid  0 {{cwire}}
 
 * Newton from zero found no operating point at fast for some seeds (NaN on
 * the regulators' mirror nodes), so the bias and pump nodes start from the
-* nominal circuit's operating point at this corner.
+* nominal circuit's operating point at this corner. Where that fails too
+* (NaN on ibias at slow and -40 C), the rerun starts from every node of the
+* nominal operating point with uic, and settles within the first reference
+* cycle, which is not measured.
 {nodeset}
-.ic v(vctrl)={level:.6f} v(vc1)={level:.6f}
+{conditions}
 .options method=trap
 .control
 set wr_singlescale
@@ -256,26 +266,39 @@ def starting_point(corner, folder, blocks, rest):
         row = dict(zip(lines[0].split(), (float(value) for value in lines[1].split())))
     except ValueError:
         raise spicerun.SimulationError(f"{folder / 'start.dat'} holds a value that is not a number") from None
-    guess = {name: value for name, value in row.items()
-             if "#" not in name and (name.split(".")[0] in ("xpump", "xbias") or name in ("ibias", "nbias", "pbias"))}
+    nodes = {name: value for name, value in row.items()
+             if "#" not in name and not name.startswith(("n.", "i(")) and name not in ("time", "pace")}
+    guess = {name: value for name, value in nodes.items()
+             if name.split(".")[0] in ("xpump", "xbias") or name in ("ibias", "nbias", "pbias")}
     if "ibias" not in guess or not any(name.startswith("xpump.") for name in guess):
         raise spicerun.SimulationError(f"{folder / 'start.dat'} lacks the bias and pump nodes")
-    return guess
+    return guess, nodes
 
 
-def zero_offset(corner, folder, blocks, rest, share, seed=None, guess=None):
+def zero_offset(corner, folder, blocks, rest, share, seed=None, start=(None, None)):
     """Offset (s) at which the net pump charge a cycle is zero, positive
     when fb lags ref."""
     folder = spicerun.prepare(folder)
     spicerun.write_describe(folder)
-    try:
-        spicerun.run(folder, "phase.sp", phase_deck(corner, blocks, rest, share, seed, guess=guess))
-    except spicerun.SimulationError:
-        log = folder / "phase.log"
-        if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
-            raise
-        log.rename(folder / "phase_stopped.log")
-        spicerun.run(folder, "phase.sp", phase_deck(corner, blocks, rest, share, seed, PACE, guess))
+    # a run whose operating point fails starts from the nominal one, and a
+    # transient that stops steps at PACE throughout
+    guess, nodes = start
+    step, initial = MAX_STEP, None
+    for attempt in range(3):
+        try:
+            spicerun.run(folder, "phase.sp", phase_deck(corner, blocks, rest, share, seed, step, guess,
+                                                        initial=initial))
+            break
+        except spicerun.SimulationError:
+            log = folder / "phase.log"
+            text = log.read_text(errors="replace").lower() if log.is_file() else ""
+            if "operating point could not be simulated" in text and nodes and initial is None:
+                initial = nodes
+            elif "timestep too small" in text and "initial timepoint" not in text and step != PACE:
+                step = PACE
+            else:
+                raise
+            log.rename(folder / f"phase_stopped_{attempt + 1}.log")
     _, measured = cycle_offsets()
     offsets, charges = measure.record_points(folder / "phase.dat", corner["vdd"], T_REF, measured)
     (folder / "charges.txt").write_text(
@@ -305,11 +328,11 @@ def main():
             ("nominal_vh", VH_SHARE, blocks, None)]
     jobs += [(f"seed_{seed:02d}", VMID_SHARE, drawn, seed) for seed in seeds]
 
-    guess = starting_point(corner, folder / "start", blocks, rest)
+    start = starting_point(corner, folder / "start", blocks, rest)
 
     def one(job):
         name, share, netlist, seed = job
-        return zero_offset(corner, folder / name, netlist, rest, share, seed, guess)
+        return zero_offset(corner, folder / name, netlist, rest, share, seed, start)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         found = list(pool.map(one, jobs))
