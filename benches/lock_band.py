@@ -133,6 +133,28 @@ def estimate(measured, target):
     return min(TOP_BAND, max(0, math.ceil(low + (target - f_low) / step)))
 
 
+def search(rows_of, guess, target, points, vmid):
+    """Measured rows by band, from rows_of(bands) around guess and on."""
+    measured = {}
+    bands = list(range(max(0, guess - BELOW), min(TOP_BAND, guess + ABOVE) + 1))
+    while bands:
+        measured.update(zip(bands, rows_of(bands)))
+        bands = wanted(measured, target, points, vmid)
+    return measured
+
+
+def choose(measured, n, points, window):
+    """(band, vlock, kvco) as the loop bench would choose among measured rows."""
+    vl, vmid, vh = window
+    allowed = [band for band in measured if band <= last_candidate(first_reaching(measured, n * F_REF))]
+    params = {"f_ref": F_REF, "vctrl_points": points, "vl": vl, "vmid": vmid, "vh": vh,
+              "band_freq": [measured.get(band, [1.0] * len(points)) for band in range(TOP_BAND + 1)]}
+    try:
+        return lock_point(params, n, allowed)
+    except LoopBenchError as error:
+        raise LockBandError(str(error)) from None
+
+
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
@@ -157,14 +179,13 @@ def lock_band(corner, folder, n=24, spent=None):
     guess = estimate({band: row[0] for band, row in zip((MID_BAND, MID_BAND + 8), coarse)}, target)
 
     # whole rows around the estimate, then any band still wanted
-    measured = {}
-    bands = list(range(max(0, guess - BELOW), min(TOP_BAND, guess + ABOVE) + 1))
-    chunk = 0
-    while bands:
-        rows = vco.band_table(corner, folder / f"chunk{chunk}", points, bands, workers=1)
-        measured.update(zip(bands, rows))
-        bands = wanted(measured, target, points, vmid)
-        chunk += 1
+    chunks = []
+
+    def rows_of(bands):
+        chunks.append(bands)
+        return vco.band_table(corner, folder / f"chunk{len(chunks) - 1}", points, bands, workers=1)
+
+    measured = search(rows_of, guess, target, points, vmid)
 
     seconds = _cpu() - before
     if spent is not None:
@@ -175,19 +196,12 @@ def lock_band(corner, folder, n=24, spent=None):
         print(f"  band {number:2d}  " + "  ".join(f"{f / 1e9:.5f}" for f in row))
     print(f"lock_band_cpu_s = {seconds:.1f}")
 
-    first = first_reaching(measured, target)
-    allowed = [band for band in measured if band <= last_candidate(first)]
-    params = {"f_ref": F_REF, "vctrl_points": points, "vl": vl, "vmid": vmid, "vh": vh,
-              "band_freq": [measured.get(band, [1.0] * len(points)) for band in range(TOP_BAND + 1)]}
-    try:
-        band, vlock, kvco = lock_point(params, n, allowed)
-    except LoopBenchError as error:
-        raise LockBandError(str(error)) from None
+    band, vlock, kvco = choose(measured, n, points, (vl, vmid, vh))
     print(f"lock band {band} at {vlock * 1e3:.2f} mV, KVCO {kvco / 1e9:.3f} GHz/V")
     return {"n": n, "band": band, "vlock": vlock, "kvco": kvco, "f_lock": target,
             "vl": vl, "vmid": vmid, "vh": vh, "points": points,
             "measured": {band: list(row) for band, row in sorted(measured.items())},
-            "first_reaching": first, "cpu_s": seconds}
+            "first_reaching": first_reaching(measured, target), "cpu_s": seconds}
 
 
 def main(argv):
