@@ -279,7 +279,9 @@ def spur_bench(corner, folder):
     stop = start + MEASURE_CYCLES * T_REF
     amplitude, drift, _ = measure.reference_component(table["time"], table["v(vctrl)"], T_REF, start, stop)
     spur = measure.spur_dbc(lock["kvco"], amplitude, F_REF)
-    residual = drift * T_REF * (c1 + c2)
+    times = [quiet_time(cycle) for cycle in range(SETTLE_CYCLES, cycles + 1)]
+    residual = float(np.mean(measure.charges_per_cycle(table["time"], table["v(vc1)"], table["v(vctrl)"],
+                                                       c1, c2, times)))
 
     print(f"spur_dbc = {spur:.2f}")
     print(f"ripple_uv = {amplitude * 1e6:.3f}")
@@ -287,6 +289,7 @@ def spur_bench(corner, folder):
     print(f"band = {lock['band']}")
     print(f"vlock_mv = {lock['vlock'] * 1e3:.2f}")
     print(f"offset_ps = {offset * 1e12:.3f}")
+    print(f"drift_uv_per_cycle = {drift * T_REF * 1e6:.4f}")
     print(f"residual_fc = {residual * 1e15:.4f}")
     print(f"residual_ps = {residual / slope * 1e12:.3f}")
     print(f"cpu_lock_s = {spent[0]:.1f}")
