@@ -1,66 +1,257 @@
 .. ---------------------------------------------------------------------------
-.. crossings.rst  oscillator range at the corner crossings
+.. crossings.rst  block benches at the corner crossings
 .. ---------------------------------------------------------------------------
 
-=========================================
-achtileclock oscillator at the crossings
-=========================================
+===========================================
+achtileclock block benches at the crossings
+===========================================
 
-1. Design
-=========
+1. Crossings
+============
 
-The band plan is set by the band DAC current and the ring's fixed
-capacitors, while the ring's delay a unit of current follows process,
-supply and temperature. The two crossings that the specification's ranges
-allow stretch this in opposite directions. Slow process at low supply and
--40 C gives the least current and the longest delay, which threatens band 31
-at VH. Fast process at low supply and 125 C raises band 0 at VL towards the
-3.0 GHz bound.
+The sign-off corners move process, supply, temperature and the spread of
+the passives together. Slow devices come with the low supply, 125 C and
+passives 20 % high, and fast devices with the high supply, -40 C and passives
+20 % low. The specification's ranges allow other pairings, and four of them
+are run here with the shortest bench of each block. Slow devices at -40 C
+give the ring its least current, which threatens band 31 at VH. Fast devices
+at the low supply and 125 C raise band 0 at VL towards its bound. The two
+passives crossings set the resistors and capacitors against the devices,
+which moves the bias currents, the fine path's gain and the loop filter.
 
-The crossings take the corner parameters of the slow and fast corners and
-change only supply and temperature, as listed below.
+Each crossing takes a sign-off corner and changes the values listed below.
+cwire and sigma_vt keep the values of the corner.
 
-=============  =======  ========  ======  ======  ======
-Crossing       Process  vdd (V)   T (C)   rscale  cscale
-=============  =======  ========  ======  ======  ======
-slow_cold      ss       0.665     -40     1.2     1.2
-fast_hot       ff       0.665     125     0.8     0.8
-=============  =======  ========  ======  ======  ======
+=============  =======  =====  =======  ========  ======  ======
+Crossing       Corner   Proc.  vdd (V)  T (C)     rscale  cscale
+=============  =======  =====  =======  ========  ======  ======
+slow_cold      slow     ss     0.665    -40       1.2     1.2
+fast_hot       fast     ff     0.665    125       0.8     0.8
+slow_passives  slow     ss     0.665    125       0.8     0.8
+fast_passives  fast     ff     0.735    -40       1.2     1.2
+=============  =======  =====  =======  ========  ======  ======
 
-2. Runs
-=======
+The crossings are defined once, as ``CROSSINGS`` in benches/vco.py, and
+every bench below builds its corner from that table and the locked limits
+file.
 
-Both crossings were run with the oscillator bench deck
-(``python3 benches/vco.py crossing``), which measures bands 0 and 31 at VL,
-the window centre and VH. The deck holds the bias cell, band DAC, ring and
-output buffer as schematic transistors, with the ring output loaded as in
-the loop by the divider's input NAND2, the output buffer and the wire load.
-pbias is held at the bias cell's operating point, vctrl and the band bits
-come from ideal sources.
-
-The figures below come from the schematic, with no extraction. The run
-folders are ``build/vco_crossings/slow_cold`` (tree c1e2dd2-dirty) and
-``build/vco_crossings/fast_hot`` (tree 31730df-dirty). Both ran with
-four-cycle measuring windows, one more than the bench now uses.
-
-3. Results
+2. Benches
 ==========
 
-The frequencies are given in GHz. clk levels are the least high and the
-greatest low level of the ring output inside the measuring windows, as a
-share of vdd.
+Each bench listed below ran once at every crossing, one bench at a time.
+``make crossings`` runs them all again through benches/crossings.py, which
+exits non-zero when a bench fails or misses its own check. The set took
+about 4000 CPU s, and ``make crossings`` takes about 50 minutes, since the
+divider and model benches run two ngspice processes at a time and the
+others one.
 
-=============  =====  ========  =======  ========  ========  ========
-Crossing       Band   VL        Centre   VH        clk high  clk low
-=============  =====  ========  =======  ========  ========  ========
-slow_cold      0      1.4329    1.6238   1.8248    1.006     -0.002
-slow_cold      31     5.9508    6.0976   6.2196
-fast_hot       0      2.8505    3.2007   3.5915    1.001     0.010
-fast_hot       31     8.2629    8.4832   8.6841
-=============  =====  ========  =======  ========  ========  ========
+=======  ==================================  ======================================
+Bench    Blocks                              Checks
+=======  ==================================  ======================================
+vco      bias, band_dac, ring, out_buffer    range_low, range_high, start of the
+                                             ring, clk swing
+divider  div23, divider                      first fb edge and one division at
+                                             6 GHz, N = 12 to 24
+model    pump, PFD, window_comp, loop        bandwidth_low, bandwidth_high,
+         dynamics                            phase_margin, relock, cold_start
+preset   loop_filter preset, PFD release,    first pump pulse under 300 ps, first
+         window_comp                         three samples in band, N = 24
+=======  ==================================  ======================================
 
-Both crossings started and ran cleanly at both bands, and clk swings from
-rail to rail into the divider. Band 31 at VH reaches 6.22 GHz at slow_cold,
-3.7 % above the specification's range_high bound of 6.0 GHz. Band 0 at VL
-comes to 2.85 GHz at fast_hot, 5 % under the range_low bound of 3.0 GHz.
-The two runs took 48 and 44 CPU seconds.
+The commands for crossing NAME are listed below. DIR is the run folder and
+BASE the crossing's corner.
+
+=======  ======================================================================
+Bench    Command
+=======  ======================================================================
+vco      ``python3 benches/vco.py crossing NAME``
+divider  ``python3 benches/divider.py DIR --corner NAME``
+model    ``signoff sim signoff/achtileclock.toml model --corner BASE --at ...``
+preset   ``python3 benches/preset.py DIR --corner NAME``
+=======  ======================================================================
+
+The model bench runs under the sign-off with the crossing's corner and one
+``--at`` for each value that differs from it, for example
+``--corner fast --at vdd=0.665 --at temp=125`` for fast_hot. The header of
+each such run carries the changed values (``.temp 125.0`` and
+``.param vdd=0.665`` in that case), and the sign-off names the run after
+them.
+
+Every transistor figure below comes from the schematic with the estimated
+wire loads. The model figures come from the loop model fitted to schematic
+block runs at the same crossing. The run folders are
+``build/crossings/BENCH-CROSSING``, and the tree of each run is the
+``git describe`` in its describe.txt. Other work landed while the runs were
+made, so the trees differ from run to run. No commit between the first and
+the last of them changed a circuit, the logic, the model or the measurement
+code that these benches use.
+
+3. Oscillator
+=============
+
+The oscillator bench measures bands 0 and 31 at VL, the window centre and VH
+in one transient, with the bias cell, band DAC, ring and output buffer on
+transistors. The frequencies below are in GHz, and clk levels are the least
+high and the greatest low level of the ring output in the measuring windows,
+as a share of vdd.
+
+=============  ====  ======  ======  ======  =====  ======  ====  =============
+Crossing       Band  VL      Centre  VH      clk    clk     CPU   Tree
+                                             high   low     (s)
+=============  ====  ======  ======  ======  =====  ======  ====  =============
+slow_cold      0     1.4329  1.6237  1.8248  1.006  -0.002  23.8  4ac8cb9-dirty
+slow_cold      31    5.9489  6.0908  6.2119
+fast_hot       0     2.8507  3.2007  3.5915  1.001  0.010   28.4  4ac8cb9-dirty
+fast_hot       31    8.2585  8.4759  8.6823
+slow_passives  0     2.6177  2.9700  3.3422  1.002  0.004   26.9  988118e-dirty
+slow_passives  31    7.7288  7.9218  8.0730
+fast_passives  0     1.5310  1.7421  1.9584  1.005  -0.001  30.8  988118e-dirty
+fast_passives  31    6.2620  6.4380  6.5965
+=============  ====  ======  ======  ======  =====  ======  ====  =============
+
+The ring starts and runs at both bands at every crossing, and clk swings
+from rail to rail into the divider. Both range rows are met everywhere. The
+least margins are at the first two crossings. Band 31 at VH reaches
+6.21 GHz at slow_cold, 3.5 % above the range_high bound of 6.0 GHz, and
+band 0 at VL comes to 2.85 GHz at fast_hot, 5 % under the range_low bound of
+3.0 GHz.
+
+4. Divider
+==========
+
+The divider check runs the transistor divider at 6 GHz once for each N from
+12 to 24, two runs at a time. The table below gives the delay from the clk
+edge that completes a division to the fb edge, and the ngspice CPU time of
+the 13 runs.
+
+=============  ==============  ==========  =======  ==============
+Crossing       Settings        Delay (ps)  CPU (s)  Tree
+               passed
+=============  ==============  ==========  =======  ==============
+slow_cold      13 of 13        29.6-29.8   356.0    89e9bb8
+fast_hot       13 of 13        24.6-24.9   366.3    47c60bc
+slow_passives  13 of 13        32.0-32.3   343.2    47c60bc-dirty
+fast_passives  13 of 13        20.5-20.7   414.6    06cd5d4-dirty
+=============  ==============  ==========  =======  ==============
+
+Every setting gives its first fb edge on the Nth clk edge after the release
+and divides by N at every crossing.
+
+5. Loop model
+=============
+
+The model bench fits the bands, pump currents, PFD reset pulse, comparator
+trips and divider delay at the crossing, and runs the loop model over
+N = 12 to 24 with cold start and relock. The figures below are judged
+against the specification's rows.
+
+=============  =======  =======  ======  ======  ======  =======  ==============
+Crossing       bw_min   bw_max   PM min  Relock  Cold    CPU (s)  Tree
+               (MHz)    (MHz)    (deg)   (us)    start
+                                                 (us)
+=============  =======  =======  ======  ======  ======  =======  ==============
+slow_cold      4.463    4.907    60.44   0.860   2.784   314.4    c7e26db-dirty
+fast_hot       5.123    6.818    59.79   0.528   2.588   252.9    245f4ee-dirty
+slow_passives  5.220    6.605    59.87   0.528   2.504   225.3    96737a9-dirty
+fast_passives  4.645    5.186    59.80   0.872   2.648   313.3    c7e26db-dirty
+Limit          >= 3.0   <= 9.0   >= 55   <= 1.5  <= 15
+=============  =======  =======  ======  ======  ======  =======  ==============
+
+Every row is met at every crossing. The least phase margin is 59.79 degrees
+(fast_hot, N = 23) and the least bandwidth 4.46 MHz (slow_cold, N = 15).
+Relock and cold start stay far inside their bounds. KVCO goes as 1/R of
+the fine path, so it follows the passives rather than the devices. With
+passives 20 % high (slow_cold, fast_passives) the filter resistor is
+12.6 kOhm and KVCO 1.6 to 1.9 GHz/V, and with passives 20 % low (fast_hot,
+slow_passives) the resistor is 8.4 kOhm and KVCO 2.5 to 3.5 GHz/V. Icp R
+KVCO changes little, so the bandwidth holds. The slow_cold and fast_passives
+runs took their comparator trips from zero starts (section 8).
+
+The lock point lies closest to the window's upper trip at fast_passives,
+where N = 24 locks in band 26 at 0.4701 V, 6.7 mV under the fitted VH trip
+of 0.4768 V. The search steps up from the middle band and stops at the
+first band whose lock point lies in the window, so the lock point of that
+band can lie near VH. At the sign-off corners the same margin is 23 mV or
+more.
+
+6. Preset release
+=================
+
+The preset-release bench runs the bias, PFD, pump, loop filter, window
+comparator and divider on transistors at N = 24, with the logic in Icarus
+co-simulation and a pulse source in place of the oscillator. The table below
+gives the first pump pulse after the PFD's release and the number of the
+first three reference samples that find vc1 in band.
+
+=============  ==========  ===========  ========  =======  ==============
+Crossing       PFD         First pulse  Samples   CPU (s)  Tree
+               release     (ps)         in band
+               (ns)
+=============  ==========  ===========  ========  =======  ==============
+slow_cold      21.788      77.2         3 of 3    239.4    9766094-dirty
+fast_hot       21.784      72.7         3 of 3    264.0    3ddbb59
+slow_passives  21.789      89.6         3 of 3    241.7    cca539f-dirty
+fast_passives  21.783      60.9         3 of 3    558.0    9766094-dirty
+=============  ==========  ===========  ========  =======  ==============
+
+Every crossing meets both checks of the bench. The first pulse moves from
+60.9 ps at fast_passives to 89.6 ps at slow_passives, against 71.7 ps at
+typical, and stays far under the 300 ps check. The runs at slow_cold and
+fast_passives started from zero after the operating point failed (section
+8), and the fast_passives run stepped at 1.25 ps, so its CPU time covers
+three tries.
+
+7. Spur and static phase
+========================
+
+The spur and static phase benches (PFD, pump, loop filter and bias) have not
+run at the crossings yet.
+
+8. Failures at the crossings
+============================
+
+The model and preset benches stopped at the two crossings below 0 C, and
+both were mended in the benches. Neither is a fault of the circuit, which
+decides correctly in every transient that starts.
+
+8.1 Comparator fit without an operating point
+---------------------------------------------
+
+The model bench stopped at slow_cold and at fast_passives in the comparator
+fit, with "Transient op failed, timestep too small" at many of the vc1 steps
+of the bisection. While ref is high, the set devices of the window
+comparator's two held latches are off, so each latch is a free
+cross-coupled pair with no unique DC state. At -40 C with ss devices, or
+with ff devices and slow passives, the operating point either failed or
+settled on the metastable point (below and belowb both at 0.322 V at
+slow_cold, vc1 = 0.2127 V). The fit now reruns with every step started from
+zero (``uic``) when the first run stops with "timestep too small", so the
+sign-off corners keep their operating-point start and their figures. The
+trips from the two starts were compared at the sign-off corners, where both
+work, as listed below (V).
+
+========  =========  =========  =========  =========
+Corner    VL trip    VL trip    VH trip    VH trip
+          (op)       (zero)     (op)       (zero)
+========  =========  =========  =========  =========
+typical   0.245482   0.245161   0.454146   0.454712
+slow      0.233311   0.232873   0.432274   0.432420
+fast      0.257676   0.257450   0.476817   0.477139
+========  =========  =========  =========  =========
+
+The two starts differ by at most 0.57 mV, which is small against the 200 to
+220 mV between the trips.
+
+8.2 Preset release
+------------------
+
+The preset-release bench stopped at slow_cold and fast_passives in the
+operating point, for the same latches and the PFD and divider states beside
+them. It now tries the run three times at most, on "timestep too small". The
+first try starts from the operating point at a 2.5 ps maximum step, the
+second from zero with both resets held high for the first nanosecond, and
+the third from zero at 1.25 ps. slow_cold passed on the second try. At
+fast_passives the second try stopped at 26.65 ns, 4.9 ns after the PFD's
+release, with the kit's schematic cells, and the third try passed. The
+typical run of ``make test`` passes on the first try with an unchanged
+deck.
