@@ -21,15 +21,14 @@ from measure.vco import window_points             # noqa: E402
 F_REF     = 250e6
 TOP_BAND  = 31
 
-# Bands of the first full sweep: the estimate and the bands on either side
-# that a pull-in or a wide overlap can bring in.
+# Bands of the first full sweep around the estimate. This held both bands on
+# either side of vmid at typical, slow and fast, and fast_hot took one more run.
 BELOW     = 1
 ABOVE     = 2
 
-# Cells that the runs here need in the netlist, kit cells included
+# cells that the runs here need in the netlist, kit cells included
 CELLS     = ["bias", "band_dac", "ring", "out_buffer", "window_comp",
-             "HB1xp67_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "INVx1_ASAP7_75t_L",
-             "NAND2xp5_ASAP7_75t_L"]
+             "BUFx2_ASAP7_75t_L", "NAND2xp5_ASAP7_75t_L"]
 
 
 class LockBandError(RuntimeError):
