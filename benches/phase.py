@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------------------
 # phase.py  static phase error of PFD and pump under mismatch
 # ---------------------------------------------------------------------------
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -317,7 +316,7 @@ def main():
     blocks, rest = split_netlist(schematic, folder)
     drawn = vco.mismatch_netlist(blocks, folder / "blocks_mismatch.spice")
 
-    seeds = [int(seed) for seed in os.environ.get("PHASE_SEEDS", "").split(",") if seed] or list(SEEDS)
+    seeds = list(SEEDS)
     print(f"seeds = {len(seeds)}")
     print(f"seed_first = {seeds[0]}")
     print(f"seed_last = {seeds[-1]}")
