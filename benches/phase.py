@@ -150,6 +150,8 @@ def phase_deck(corner, blocks, rest, share, seed=None, step=MAX_STEP, guess=None
     vdd = corner["vdd"]
     offsets, _ = cycle_offsets()
     level = share * vdd
+    # ngspice keeps the first .option seed it reads, and the header holds the
+    # sign-off's own, so the seed line goes above the header
     seed_line = f".option seed={seed}\n" if seed is not None else ""
     codes = "\n".join(f"vcode{bit} code{bit} 0 {vdd * value:.6g}"
                       for bit, value in zip((4, 3, 2, 1, 0), bits(CODE)))
