@@ -39,6 +39,7 @@ class Row:
     unit: str = ""
     corners: tuple = ()
     stretch: bool = False
+    at: tuple = ()
 
     @property
     def bench(self):
@@ -69,17 +70,24 @@ class Row:
         return ", ".join(words)
 
 
-def read_rows(limits=LIMITS):
-    """Every [[spec]] row, with the corners it is held at."""
-    data = tomllib.loads(Path(limits).read_text())
-    every_corner = tuple(corner["name"] for corner in data.get("corner", []))
+def conditions(settings):
+    """A row's own settings (temp, rscale and so on) in a form that compares."""
+    return tuple(sorted((name, float(value)) for name, value in settings.items()))
+
+
+def read_rows(limits=LIMITS, config=CONFIG):
+    """Every [[spec]] row of the limits and the configuration, with its corners."""
+    locked = tomllib.loads(Path(limits).read_text())
+    own = tomllib.loads(Path(config).read_text())
+    every_corner = tuple(corner["name"] for corner in locked.get("corner", []))
     rows = []
-    for entry in data.get("spec", []):
+    for entry in locked.get("spec", []) + own.get("spec", []):
         rows.append(Row(name=entry["name"], figure=entry["figure"],
                         minimum=entry.get("min"), maximum=entry.get("max"),
                         unit=entry.get("unit", ""),
                         corners=tuple(entry.get("corners", every_corner)),
-                        stretch=entry.get("stretch", False)))
+                        stretch=entry.get("stretch", False),
+                        at=conditions(entry.get("at", {}))))
     if not rows:
         raise WireLoadError(f"{limits} holds no [[spec]] row")
     return rows
@@ -96,10 +104,11 @@ def read_benches(config=CONFIG):
 # ---------------------------------------------------------------------------
 
 def read_values(path, cwire=None):
-    """{(row, corner): value} from a values.csv that signoff writes.
+    """{(row, corner, settings): value} from a values.csv that signoff writes.
 
-    Every line must be held at exactly the wire load asked for (None is the
-    corner's own), so that a run at the wrong load can't pass for another.
+    settings are those of the row's own besides cwire. Every line must be
+    held at exactly the wire load asked for (None is the corner's own), so
+    that a run at the wrong load can't pass for another.
     """
     path = Path(path)
     values = {}
@@ -119,14 +128,13 @@ def read_values(path, cwire=None):
             raise WireLoadError(f"{path}:{number}: {name} is {text}")
         corner, changes = parse_where(where, f"{path}:{number}")
         held = changes.pop("cwire", None)
-        if changes:
-            raise WireLoadError(f"{path}:{number}: held at {where}, not at its corner")
         if (held is None) != (cwire is None) or held is not None and not math.isclose(held, cwire):
             wanted = "the corner's own load" if cwire is None else f"cwire={cwire:g}"
             raise WireLoadError(f"{path}:{number}: held at {where}, in place of {wanted}")
-        if (name, corner) in values:
-            raise WireLoadError(f"{path}:{number}: {name} at {corner} is given twice")
-        values[(name, corner)] = value
+        key = (name, corner, conditions(changes))
+        if key in values:
+            raise WireLoadError(f"{path}:{number}: {name} at {where} is given twice")
+        values[key] = value
     return values
 
 
@@ -215,7 +223,8 @@ def collect(rows, benches, ci_values, runs_folder):
     for row in rows:
         for corner in row.corners:
             key = f"{row.bench}-{corner}"
-            estimated = ci_values.get((row.name, corner))
+            wanted = (row.name, corner, row.at)
+            estimated = ci_values.get(wanted)
             if row.bench not in benches:
                 lines.append(Line(row, corner, estimated, None, "no bench"))
                 continue
@@ -226,11 +235,11 @@ def collect(rows, benches, ci_values, runs_folder):
                 if key not in estimated_runs:
                     estimated_runs[key] = read_run(runs_folder / "estimated" / key, None)
                 found = estimated_runs[key].values
-                estimated = found.get((row.name, corner)) if found is not None else None
+                estimated = found.get(wanted) if found is not None else None
             if key not in doubled_runs:
                 doubled_runs[key] = read_run(runs_folder / key, DOUBLED)
             found = doubled_runs[key].values
-            doubled = found.get((row.name, corner)) if found is not None else None
+            doubled = found.get(wanted) if found is not None else None
             lines.append(Line(row, corner, estimated, doubled))
     return lines, doubled_runs, estimated_runs
 
@@ -250,11 +259,13 @@ def cells_of(line):
         share = "n/a"
     else:
         share = MISSING if line.share is None else f"{line.share:+.1f}"
+        share = "0.0" if share in ("+0.0", "-0.0") else share
     if line.note == "no corner":
         doubled, after, change, share = line.note, "n/a", "n/a", "n/a"
     elif line.note:
         doubled = line.note
-    return [name, line.corner, line.row.limit, number(line.estimated), doubled,
+    corner = " ".join([line.corner] + [f"{setting}={value:g}" for setting, value in line.row.at])
+    return [name, corner, line.row.limit, number(line.estimated), doubled,
             number(line.before, True), after, change, share]
 
 
@@ -313,7 +324,8 @@ def main(argv=None):
         ci_values = read_values(args.ci)
         ci_name = re.sub(r"^ci-", "", Path(args.ci).resolve().parent.parent.name)
         benches = read_benches(args.config)
-        lines, doubled_runs, estimated_runs = collect(read_rows(args.limits), benches, ci_values, args.runs)
+        rows = read_rows(args.limits, args.config)
+        lines, doubled_runs, estimated_runs = collect(rows, benches, ci_values, args.runs)
         document = Path(args.doc).read_text()
         Path(args.doc).write_text(replace_table(document, render(lines, benches, estimated_runs, ci_name)))
     except (WireLoadError, OSError, tomllib.TOMLDecodeError, KeyError) as error:

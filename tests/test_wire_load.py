@@ -80,7 +80,7 @@ def test_missing_figure_has_no_margin():
 
 def test_doubled_values_are_read_by_corner():
     values = wire_load.read_values(CASES / "wire_load_typical.csv", 3e-16)
-    assert values == {("range_low", "typical"): 1.7, ("range_high", "typical"): 6.9}
+    assert values == {("range_low", "typical", ()): 1.7, ("range_high", "typical", ()): 6.9}
 
 
 def test_run_at_the_estimated_load_is_refused_as_doubled():
@@ -142,6 +142,24 @@ def test_logic_rows_say_no_corner(tmp_path):
     _, text = run_table(tmp_path)
     assert table_rows(text)[("logic_failed", "typical")][3:] == ["0", "no corner", "0", "n/a", "n/a", "n/a"]
     assert "no wire load reaches its rows" in text
+
+
+def test_row_with_its_own_settings_takes_only_its_own_figures(tmp_path):
+    runs = tmp_path / "runs"
+    for key, name in (("vco-typical", "wire_load_typical.csv"), ("vco-slow", "wire_load_slow_crossing.csv"),
+                      ("estimated/vco-slow", "wire_load_slow_crossing_estimated.csv")):
+        (runs / key / "spec").mkdir(parents=True)
+        shutil.copy(CASES / name, runs / key / "spec/values.csv")
+    document = tmp_path / "wire_load.rst"
+    document.write_text(f"{wire_load.BEGIN}\n{wire_load.END}\n")
+    status = wire_load.main(["--ci", str(CASES / "wire_load_ci.csv"), "--runs", str(runs),
+                             "--doc", str(document),
+                             "--limits", str(CASES / "wire_load_limits.toml"),
+                             "--config", str(CASES / "wire_load_config_crossing.toml")])
+    cells = table_rows(document.read_text())
+    assert cells[("range_high_slow_cold", "slow temp=-40")][3:] == ["6.7", "6.3", "+0.7", "+0.3", "-0.4", "-57.1"]
+    assert cells[("range_high", "slow")][3:] == ["6.5", "6.2", "+0.5", "+0.2", "-0.3", "-60.0"]
+    assert status == 0
 
 
 def test_garbled_run_fails_and_leaves_the_document(tmp_path):
