@@ -171,11 +171,12 @@ def read_run(folder, cwire):
     status = status_file.read_text().strip() if status_file.exists() else MISSING
     table = folder / "spec/values.csv"
     values = read_values(table, cwire) if table.exists() else None
+    # one log for each set of conditions that the run held
     describe, cpu_s = MISSING, None
     for log in sorted(folder.glob("spec/*/*/command.log")):
         found = re.findall(r"^cpu_s\s*=\s*(\d+(?:\.\d*)?)\s*$", log.read_text(errors="replace"), re.M)
         if found:
-            cpu_s = float(found[-1])
+            cpu_s = (cpu_s or 0) + float(found[-1])
         text = log.parent / "describe.txt"
         if text.exists():
             describe = text.read_text().strip()
