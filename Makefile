@@ -103,9 +103,10 @@ WIRE_LOAD_DOUBLED   := vco-typical vco-slow vco-fast \
                        spur-typical spur-slow spur-fast \
                        phase-typical phase-slow phase-fast \
                        jitter-slow
+# benches with a row that the CI run has no figure for
 WIRE_LOAD_ESTIMATED := spur-typical spur-slow spur-fast \
                        phase-typical phase-slow phase-fast \
-                       jitter-slow
+                       jitter-slow model-slow model-fast
 
 # Each bench runs two ngspice processes of its own, so -j2 means four.
 wire_load: $(WIRE_LOAD_DOUBLED:%=$(BUILD)/wire_load/%/exit_status) \
