@@ -15,7 +15,7 @@ from benches import spicerun, vco                 # noqa: E402
 ROOT    = Path(__file__).resolve().parent.parent
 CONFIG  = "signoff/achtileclock.toml"
 OUTPUT  = "build/crossings"
-BENCHES = ("vco", "divider", "model", "preset")
+BENCHES = ("vco", "divider", "model", "preset", "spur", "phase")
 # the order that the parameters take on signoff's command line
 AT      = ("vdd", "temp", "rscale", "cscale", "cwire", "sigma_vt")
 
@@ -44,9 +44,9 @@ def command(bench, name):
         return [sys.executable, "benches/divider.py", folder, "--corner", name]
     if bench == "preset":
         return [sys.executable, "benches/preset.py", folder, "--corner", name]
-    if bench == "model":
+    if bench in ("model", "spur", "phase"):
         base, changes = overrides(name)
-        line = ["signoff", "sim", CONFIG, "model", "--corner", base, "--out", folder]
+        line = ["signoff", "sim", CONFIG, bench, "--corner", base, "--out", folder]
         for change in changes:
             line += ["--at", change]
         return line

@@ -204,14 +204,44 @@ three tries.
 7. Spur and static phase
 ========================
 
-The spur and static phase benches (PFD, pump, loop filter and bias) have not
-run at the crossings yet.
+The spur bench holds the PFD, pump, loop filter, window comparator and bias
+on transistors in lock at N = 24, with fb at the offset of zero net pump
+charge, and takes KVCO from its own oscillator runs at the crossing. The
+phase bench finds the zero-charge offset of PFD and pump at code 24 and vmid
+for 32 mismatch seeds. Both ran under the sign-off with the same ``--at``
+values as the model bench (``benches/crossings.py --bench spur --bench
+phase``). The figures are listed below, with the corners' own figures for
+comparison.
+
+=============  ========  ======  ======  =====  =====  =========  =====  =============
+Run            Spur      Ripple  KVCO    Band   CPU    Static     CPU    Tree (spur,
+               (dBc)     (uV)    (GHz/V)        (s)    phase (ps) (s)    phase)
+=============  ========  ======  ======  =====  =====  =========  =====  =============
+slow_cold      -107.83   1.284   1.582   30     93.7   25.14      436.7  1001328,
+                                                                         a3d73f0-dirty
+fast_hot       -93.15    3.693   2.978   14     77.8   26.20      413.3  1001328,
+                                                                         847bcb4-dirty
+slow_passives  -92.45    4.347   2.742   16     66.4   30.74      389.6  1001328
+fast_passives  -98.93    3.234   1.748   27     105.4  20.23      544.2  1001328
+typical        -98.00    2.919   2.157   22     69.2   24.53      501.9
+slow           -102.70   2.498   1.467   27     62.6   26.36      507.5
+fast           -96.07    2.516   3.124   18     87.4   24.98      435.5
+Limit          <= -35                                  <= 60
+=============  ========  ======  ======  =====  =====  =========  =====  =============
+
+Both rows are met at every crossing with wide margin. The spur is largest
+with the passives at 0.8 against slow devices (-92.5 dBc), where KVCO goes
+to 2.74 GHz/V as 1/R of the fine path and the ripple is the largest met. The static phase error is
+largest there too (30.7 ps), because the smaller source resistors of the
+pump mirrors degenerate the mismatch less. Seed 12 is the worst seed at every
+corner and crossing. The corner rows come from ``build/dev/spur-CORNER`` and
+``build/dev/phase-CORNER``.
 
 8. Failures at the crossings
 ============================
 
-The model and preset benches stopped at the two crossings below 0 C, and
-both were mended in the benches. Neither is a fault of the circuit, which
+The model, preset, spur and phase benches stopped at the crossings below
+0 C, and each was mended in the bench. Neither is a fault of the circuit, which
 decides correctly in every transient that starts.
 
 8.1 Comparator fit without an operating point
@@ -255,3 +285,41 @@ fast_passives the second try stopped at 26.65 ns, 4.9 ns after the PFD's
 release, with the kit's schematic cells, and the third try passed. The
 typical run of ``make test`` passes on the first try with an unchanged
 deck.
+
+8.3 Spur deck without an operating point
+----------------------------------------
+
+At slow_cold the spur deck as a whole has no operating point. Every spur
+run now starts from initial conditions, with the bias cell's nodes set from
+its own operating point and the clocks starting after 8 ns. The typical
+corner gave the same figures from both starts.
+
+8.4 Mismatch seeds without an operating point
+---------------------------------------------
+
+Seeds 2, 18 and 19 at slow_cold, and seed 29 at fast, found no operating
+point (NaN on ibias and on the pump regulators' mirror nodes). Every phase
+run now starts its Newton iteration from the nominal operating point at the
+same corner, and a run that still fails starts from every node of that
+point with ``uic`` and settles within its first cycle, which is not
+measured. Seed 1 at slow_cold gave -1.654 ps from its own operating point and
+-1.658 ps from the fallback.
+
+9. Cases kept as rows
+=====================
+
+Each bench mend above is kept in the sign-off as a row of the project's own
+configuration at the crossing that found it, so CI reruns the mended path.
+The rows hold the specification's limits. The preset bench is not a
+sign-off bench, so its two crossings are rerun only by ``make crossings``,
+and the pending list names them.
+
+===========================  =======  =====================  ==========
+Row                          Bench    Corner and values      Limit
+===========================  =======  =====================  ==========
+bandwidth_low_slow_cold      model    slow, -40 C            >= 3.0 MHz
+cold_start_fast_passives     model    fast, passives 1.2     <= 15 us
+reference_spur_slow_cold     spur     slow, -40 C            <= -35 dBc
+static_phase_slow_cold       phase    slow, -40 C            <= 60 ps
+===========================  =======  =====================  ==========
+
