@@ -58,9 +58,15 @@ HELD_CYCLES        = 1
 # 12.3 ns at 20 ps), so the bound is 5 ps. reltol stays at its default,
 # because 1e-4 stops the operating point.
 SETTLING_MAX_STEP  = T_REF / 800
-# Below 0 C the 5 ps bound stops the settling run at 0.77 ns (fast, -40 C),
-# so a cold corner steps at half of it.
-SETTLING_COLD_STEP = T_REF / 1600
+# Below 0 C the 5 ps bound stops the settling run at 0.77 ns (fast, -40 C).
+# ngspice's default chgtol of 10 fC leaves the femtofarad nodes of the PFD
+# and pump without truncation control; with 1e-17 the edges set their own
+# steps and a cold corner runs at a 10 ps bound (fast: settling 617 CPU s
+# against 1016 s at 2.5 ps, residual 1.55 against 1.25 ps). At typical and
+# slow the same change saved nothing (1617 and 1574 CPU s for the whole
+# bench, residual 2.31 and 2.46 ps), so they keep the 5 ps bound.
+SETTLING_COLD_STEP = T_REF / 400
+SETTLING_COLD_OPTIONS = " chgtol=1e-17"
 # Plain trapezoidal integration stops with "timestep too small" once the
 # TSPC divider runs from the ring, at 3.3 ps and at some bands at 2.5 ps.
 # xmu = 0.45 damps the ringing on the divider's floating nodes.
@@ -230,8 +236,8 @@ def heading(title, fit, stop, shift, standins):
     return "\n".join(lines)
 
 
-def control(saved, step, stop, start=""):
-    return f""".options method=trap xmu={XMU}
+def control(saved, step, stop, start="", options=""):
+    return f""".options method=trap xmu={XMU}{options}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -289,6 +295,10 @@ def settling_step(corner):
     return SETTLING_COLD_STEP if corner["temp"] < 0 else SETTLING_MAX_STEP
 
 
+def settling_options(corner):
+    return SETTLING_COLD_OPTIONS if corner["temp"] < 0 else ""
+
+
 def settling_deck(corner, fit, stop, step):
     saved = "v(ref) v(fb) v(vc1) v(vctrl) v(pfd_rst) v(div_rst) v(preset) v(llock)"
     vdd = corner["vdd"]
@@ -334,7 +344,7 @@ Cwvctrl vctrl 0 {{cwire + {VCTRL_LOAD:.4e}}}
 .ic v(vc1)={fit['vlock']:.5f} v(vctrl)={fit['vlock']:.5f} v(xosc.x)=0.998 v(xosc.y)=0.0628
 .ic v(pbias)={fit['pbias']:.5f} v(xbias.pdiode)={fit['pdiode']:.5f}
 .ic v(nbias)={fit['nbias']:.5f} v(ibias)={fit['ibias']:.5f} v(vdd)={vdd} v(vdrv)={vdd}
-{control(saved, settling_step(corner), stop, start='uic')}"""
+{control(saved, settling_step(corner), stop, start='uic', options=settling_options(corner))}"""
 
 
 def bias_deck(corner, band):

@@ -401,6 +401,18 @@ waveforms, and the same in the CI run at 1282244; with the table's ring it
 is 35.0, 2.3 and 13.5 %, and the bench prints both. At N = 12 and 16 the ring ran 0.23 % and 0.35 % under the
 table (loop settings record).
 
+4.16 Settling run below 0 C
+---------------------------
+
+The fast settling run stepped at 2.5 ps, because a 5 ps bound stopped it at
+0.77 ns, and cost 1016 CPU s. ngspice's default chgtol of 10 fC gives the
+femtofarad nodes of the PFD and pump no truncation control, so the step was
+set by the bound alone until an edge failed. With chgtol = 1e-17 a 10 ps
+bound runs the whole fast settling run in 617 CPU s, with a residual of
+1.55 ps against 1.25 ps and the settling run's agreement 3.78 % against
+4.00 %. At typical and slow the same change gave no saving (1617 and
+1574 CPU s for the whole bench), so only the cold corner takes it.
+
 5. Real-number model
 ====================
 
@@ -427,3 +439,56 @@ Searching down, that puts some lock points just above VL (N = 14 at typical
 2.3 mV above it, N = 17 at slow 6 mV). The model holds lock there, but the
 margin against drift is thin. The lock point of every setting is printed by
 the model bench.
+
+6. Spur, static phase and jitter benches
+========================================
+
+6.1 Spur runs stopped at reference edges
+----------------------------------------
+
+With ngspice's default chgtol of 10 fC the femtofarad nodes of the PFD and
+the pump switches get no truncation control, and the spur runs stopped with
+"timestep too small" at reference edges at a 5 ps bound (they passed at
+4 ps). With chgtol = 1e-17 the edges set their own steps, and a 50 ps bound
+gives the same ripple as a 5 ps bound (16.554 uV in both, typical, fb 1 ps
+off balance). A run that stops anyway is repeated at 20 ps, then at 5 ps.
+
+6.2 Phase runs stopped during the PFD reset
+-------------------------------------------
+
+The phase bench stopped with "timestep too small" on ibias whenever it took
+steps over about 10 ps while the PFD resets, which lasts up to 130 ps after
+the later edge at slow. The bench now places breakpoints 5 ps apart for
+200 ps after every rising edge and 60 ps after every falling edge, and steps
+at up to 50 ps elsewhere. A run that stops anyway is rerun at 5 ps
+throughout, which no recorded run needed.
+
+6.3 Mismatch seeds without an operating point
+---------------------------------------------
+
+Seed 29 at fast gave NaN on the pump regulators' mirror nodes, and seeds 2,
+18 and 19 at slow and -40 C gave NaN on ibias. Every phase run now starts its
+Newton iteration from the nominal operating point at the same corner, and a
+run that still fails starts from every node of that point with uic. The
+start settles within the first cycle, which is not measured.
+
+6.4 Spur deck and comparator fit below 0 C
+------------------------------------------
+
+At slow devices and -40 C the whole spur deck has no operating point, and
+the window comparator's held latches have no unique DC state, which stopped
+the model bench's comparator fit at two crossings. The spur runs now start
+from initial conditions with the bias cell's own operating point, and the
+comparator fit reruns from zero when its first run stops. The cases are
+described in the crossings record, section 8, and kept as rows of the
+sign-off configuration.
+
+6.5 Bias filter resistor noise
+------------------------------
+
+The jitter estimate at slow puts 0.60 ps on the bias chain, and 0.59 ps of
+it is the thermal noise of the pbias filter's own 480 kOhm resistor. Below
+the filter's 35 kHz pole that noise reaches pbias in full and every band DAC
+unit copies it into iband. A lower resistance with a proportionally larger
+capacitor would cut it at the cost of area. The jitter row is met with about
+half its limit spare, so the filter is unchanged.
