@@ -35,7 +35,7 @@ then writes the table in section 3::
 The header of every deck then carries ``.param cwire=3e-16``, and the value
 file of each run gives ``cwire=3e-16`` beside the corner, which the table's
 generator checks. Each bench runs two ngspice processes of its own, so the
-runs were made one at a time (``make wire_load`` without ``-j``). The
+runs were made one at a time through the target's rules, without ``-j``. The
 figures at the estimated load come from the CI run at tree 1282244. The
 phase, jitter and spur benches have no CI figure yet, nor have the rows
 that the configuration adds at crossings, so those benches were also run
@@ -44,13 +44,14 @@ runs as a second leg of its bench at every corner asked for, with its own
 settings (temp = -40 at slow, for example), and the CPU of a run includes
 it.
 
-The circuits and the model are those of 1282244 in every run. Other work
-was landing while the runs were made, so the tree of each run differs, and
-a tree marked dirty held uncommitted changes to files that these benches do
-not read. The bench code that these runs share with CI changed only in the
-comparator fit described in section 5.1. Every figure comes from the
-schematic, and the loop-dynamics rows come from the model fitted at the same
-corner and load.
+The circuits and the model are those of 1282244 in every run. Other work was
+landing while the runs were made, so the tree of each run differs. A tree
+marked dirty held uncommitted work in the shared checkout, which for the
+phase runs at typical included the phase bench itself, and the two runs of
+each pair were made minutes apart. The bench code that these runs share with
+CI changed only in the comparator fit described in section 5.1. Every figure
+comes from the schematic, and the loop-dynamics rows come from the model
+fitted at the same corner and load.
 
 The runs are listed below. Folders are under ``build/wire_load``, and the
 tree is the run's own ``describe.txt``.
