@@ -72,6 +72,10 @@ SETTLING_COLD_OPTIONS = " chgtol=1e-17"
 # xmu = 0.45 damps the ringing on the divider's floating nodes.
 TRANSISTOR_STEP    = 2.5e-12
 XMU                = 0.45
+# With every wire load doubled the fast transistor run stopped at 18.57 ns
+# with "timestep too small" where the ring drives the divider, and passed at
+# a 2.0 ps bound. A transistor run that stops is therefore rerun once there.
+TRANSISTOR_RETRY   = 2.0e-12
 
 # The fitted divider holds its phase 0.01 cycle past the crossing while
 # its rst is high, and its first edge comes 0.99 of a cycle after release.
@@ -251,7 +255,7 @@ echo SIMULATION DONE
 """
 
 
-def transistor_deck(corner, fit, stop, shift):
+def transistor_deck(corner, fit, stop, shift, step=TRANSISTOR_STEP):
     # ngspice finds no operating point with the ring at its metastable
     # point driving the TSPC divider, whose stacks then float on both sides.
     # The run starts from initial conditions instead (uic), and the bias
@@ -288,7 +292,7 @@ Spre  pset xip.pbias pctl 0 precharge
 .ic v(xip.vc1)={fit['vlock']:.5f} v(xip.vctrl)={fit['vlock']:.5f} v(xip.xring.a)=0
 .ic v(xip.pbias)={fit['pbias']:.5f} v(xip.xbias.pdiode)={fit['pdiode']:.5f}
 .ic v(xip.nbias)={fit['nbias']:.5f} v(ibias)={fit['ibias']:.5f} v(vdd)={corner['vdd']} v(vdrv)={corner['vdd']}
-{control(saved, TRANSISTOR_STEP, stop, start='uic')}"""
+{control(saved, step, stop, start='uic')}"""
 
 
 def settling_step(corner):
@@ -604,22 +608,38 @@ def loop_mode(corner, folder, n, step):
     settling = Run(settle, "loop.sp", settling_deck(corner, fit, run_stop(SETTLING_START, 0.0, SETTLING_CYCLES), step))
     try:
         schematic = spicerun.with_schematic_cells(corner["netlist"], folder / "kit", KIT_CELLS)
-        transistor = Run(whole, "loop.sp", transistor_deck(dict(corner, netlist=str(schematic)), fit,
-                                                           run_stop(TRANSISTOR_START, shift, TRANSISTOR_CYCLES + HELD_CYCLES),
-                                                           shift))
+
+        def start_transistor(bound):
+            return Run(whole, "loop.sp", transistor_deck(dict(corner, netlist=str(schematic)), fit,
+                                                         run_stop(TRANSISTOR_START, shift, TRANSISTOR_CYCLES + HELD_CYCLES),
+                                                         shift, bound))
+
+        transistor = start_transistor(TRANSISTOR_STEP)
     except BaseException:
         settling.process.kill()
         settling.wait_quietly()
         raise
-    for name, run in (("settling", settling), ("transistor", transistor)):
+    runs = {"settling": settling, "transistor": transistor}
+    for name in ("settling", "transistor"):
         try:
-            run.wait()
+            try:
+                runs[name].wait()
+            except spicerun.SimulationError as error:
+                if name != "transistor" or "timestep too small" not in str(error).lower():
+                    raise
+                spent[name].append(runs[name].cpu_s)
+                runs[name].log.rename(whole / "loop_stopped.log")
+                print(f"transistor run stopped at a {TRANSISTOR_STEP * 1e12:g} ps bound, "
+                      f"rerun at {TRANSISTOR_RETRY * 1e12:g} ps")
+                runs[name] = start_transistor(TRANSISTOR_RETRY)
+                runs[name].wait()
         except BaseException:
-            for other in (settling, transistor):
+            for other in runs.values():
                 other.process.kill()
                 other.wait_quietly()
             raise
-        spent[name].append(run.cpu_s)
+        spent[name].append(runs[name].cpu_s)
+    transistor = runs["transistor"]
 
     # settling figures
     table = waveform.read_wrdata(settle / "loop.dat")
