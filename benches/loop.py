@@ -624,8 +624,10 @@ def loop_mode(corner, folder, n, step):
         try:
             try:
                 runs[name].wait()
-            except spicerun.SimulationError as error:
-                if name != "transistor" or "timestep too small" not in str(error).lower():
+            except spicerun.SimulationError:
+                # a stop exits 1, so the log and not the message names its cause
+                stopped = "timestep too small" in runs[name].log.read_text(errors="replace").lower()
+                if name != "transistor" or not stopped:
                     raise
                 spent[name].append(runs[name].cpu_s)
                 runs[name].log.rename(whole / "loop_stopped.log")
