@@ -96,7 +96,9 @@ clean:
 # Doubled wire load
 # ---------------------------------------------------------------------------
 WIRE_LOAD           := 3e-16
-WIRE_LOAD_CI        := $(BUILD)/ci-1282244/spec/values.csv
+# figures at the estimated load from the last sign-off run in this tree
+# (make signoff or CI); another run is given by WIRE_LOAD_CI=PATH
+WIRE_LOAD_CI        ?= $(BUILD)/signoff/achtileclock/spec/values.csv
 WIRE_LOAD_DOUBLED   := vco-typical vco-slow vco-fast \
                        model-typical model-slow model-fast \
                        loop-typical loop-slow loop-fast \

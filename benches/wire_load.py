@@ -278,6 +278,16 @@ def simple_table(heads, body):
     return shown + [rule]
 
 
+def run_tree(spec_folder):
+    """Tree of a sign-off run, from the describe.txt that its benches wrote."""
+    trees = sorted({path.read_text().strip() for path in Path(spec_folder).glob("*/*/describe.txt")})
+    if len(trees) == 1:
+        return trees[0]
+    if trees:
+        raise WireLoadError(f"{spec_folder} holds runs of trees {', '.join(trees)}")
+    return re.sub(r"^ci-", "", Path(spec_folder).parent.name)
+
+
 def render(lines, benches, estimated_runs, ci_name):
     heads = ["Row", "Corner", "Limit", "Estimated", "Doubled", "Margin before", "Margin after", "Change",
              "Change (%)"]
@@ -323,7 +333,7 @@ def main(argv=None):
 
     try:
         ci_values = read_values(args.ci)
-        ci_name = re.sub(r"^ci-", "", Path(args.ci).resolve().parent.parent.name)
+        ci_name = run_tree(Path(args.ci).resolve().parent)
         benches = read_benches(args.config)
         rows = read_rows(args.limits, args.config)
         lines, doubled_runs, estimated_runs = collect(rows, benches, ci_values, args.runs)

@@ -175,3 +175,20 @@ def test_garbled_run_fails_and_leaves_the_document(tmp_path):
                              "--config", str(CASES / "wire_load_config.toml")])
     assert status == 1
     assert document.read_text() == original
+
+
+def test_run_tree_comes_from_the_benches_describe(tmp_path):
+    for bench, corner in (("vco", "typical"), ("spur", "slow")):
+        folder = tmp_path / "spec" / bench / corner
+        folder.mkdir(parents=True)
+        (folder / "describe.txt").write_text("9310904\n")
+    assert wire_load.run_tree(tmp_path / "spec") == "9310904"
+
+
+def test_run_tree_of_mixed_trees_fails(tmp_path):
+    for bench, tree in (("vco", "9310904"), ("spur", "1282244")):
+        folder = tmp_path / "spec" / bench / "typical"
+        folder.mkdir(parents=True)
+        (folder / "describe.txt").write_text(tree + "\n")
+    with pytest.raises(WireLoadError):
+        wire_load.run_tree(tmp_path / "spec")

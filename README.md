@@ -34,15 +34,17 @@ only the fine loop settles.
 
 The table below gives every figure that the sign-off judges, at each corner,
 from one CI run (`bash .ci/run` on a fresh clone with HOME empty, tree
-1282244, run folders under `build/signoff/achtileclock/spec/BENCH/CORNER`).
+9310904, run folders under `build/signoff/achtileclock/spec/BENCH/CORNER`).
 Every transistor figure comes from the schematic, since nothing analog is
-drawn on ASAP7. The vco rows come from transistor runs of the oscillator chain, and
-the loop-dynamics rows from the real-number model fitted at the same corner to
-transistor runs of the blocks (model bench). The lock rows come from the loop
-bench, whose settling run holds every block on transistors except the
-oscillator and divider (one phase fitted to the model's band table), and
-whose transistor run holds the whole IP and the logic for ten reference
-cycles after the divider's release.
+drawn on ASAP7. The vco rows come from transistor runs of the oscillator
+chain, and the loop-dynamics rows from the real-number model fitted at the
+same corner to transistor runs of the blocks (model bench). The lock rows
+come from the loop bench, whose settling run holds every block on
+transistors except the oscillator and divider (one phase fitted to the
+model's band table), and whose transistor run holds the whole IP and the
+logic for ten reference cycles after the divider's release. The spur and
+phase rows come from transistor runs of the PFD, pump, filter and bias, and
+the jitter row is an estimate from simulated sensitivities and device noise.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
@@ -55,7 +57,11 @@ cycles after the divider's release.
 | phase_margin (deg) | at least 55 | 61.1 | 60.3 | 60.2 | model bench |
 | relock (us) | at most 1.5 | 0.592 | 0.784 | 0.528 | model bench |
 | cold_start (us) | at most 15 | 2.46 | 2.96 | 2.45 | model bench |
-| lock, residual (ps) | at most 10 | 1.24 | 2.62 | 1.25 | loop bench, settling run |
+| jitter (ps) | at most 4.0 | - | 1.935 | - | jitter bench, estimate |
+| jitter_stretch (ps) | at most 3.0, stretch | - | 1.935 | - | jitter bench, estimate |
+| reference_spur (dBc) | at most -35 | -98.0 | -102.7 | -96.1 | spur bench |
+| static_phase (ps) | at most 60 | 24.5 | 26.4 | 25.0 | phase bench, 32 seeds |
+| lock, residual (ps) | at most 10 | 1.24 | 2.62 | 1.55 | loop bench, settling run |
 | lock_division | 24 | 24.000 | 24.000 | 24.000 | loop bench, transistor run |
 | lock_correction | 1 | 1 | 1 | 1 | loop bench, transistor run |
 | model_agreement (%) | at most 20 | 4.14 | 5.18 | 15.17 | loop bench, both runs against the model |
@@ -65,40 +71,78 @@ cycles after the divider's release.
 | logic_reset | 0 | 0 | - | - | Icarus reset test |
 
 The lock_typical rows are the lock rows held at typical alone, with the same
-figures. The runs lock at N = 24 in the measured band whose lock point lies
-nearest vmid: band 22 at 378 mV at typical (133 mV above VL, 76 mV below VH),
-band 27 at 340 mV at slow (107 mV above VL, 92 mV below VH) and 380 mV at
+figures. The flow rows are not built yet and stand in the pending list. Four
+rows of the project's own configuration hold benches at crossings where they
+once stopped (crossings record, section 9). They gave 4.46 MHz for
+bandwidth_low and -107.8 dBc and 25.1 ps for the spur and static phase at
+slow and -40 C, and 2.65 us of cold start at fast with the passives 20 %
+high.
+
+The runs lock at N = 24 in the measured band whose lock point lies nearest
+vmid: band 22 at 378 mV at typical (133 mV above VL, 76 mV below VH), band 27
+at 340 mV at slow (107 mV above VL, 92 mV below VH) and band 18 at 380 mV at
 fast (122 mV above VL, 97 mV below VH). Lock rose at reference cycle 63 of
 the settling run at every corner.
 
 model_agreement is the larger gap of the two runs from the model's response
-to a step of the run's own first error, as a share of that step. The
-settling run agrees within 4.14, 2.75 and 4.00 % (typical, slow, fast). For
-the transistor run, the model's ring takes the offset that the run's ring
-showed open loop in the 2 ns before its PFD started: +49, +1782 and
--722 ppm. The gap is then 3.35, 5.18 and 15.17 %; with the band table's own
-ring it is 2.25, 34.97 and 13.47 %, which the bench prints beside it. At
-slow the band switch at the warm write moves pbias by -0.36 mV for
-microseconds, and the larger transistor deck runs the ring about 0.1 %
-faster than the oscillator bench (design notes, section 4.15).
+to a step of the run's own first error, as a share of that step. For the
+transistor run the model's ring takes the offset that the run's ring showed
+open loop before its PFD started (+49, +1782 and -722 ppm). With the band
+table's own ring the gap is 2.25, 34.97 and 13.47 %, which the bench prints
+beside it (design notes, section 4.15).
 
-The loop bench cost 1414 CPU s at typical, 1409 at slow and 2081 at fast
-(fast steps its settling run at 2.5 ps below 0 C), against a budget of 25
-CPU minutes a corner. `make test` took 696 CPU s (8.5 minutes of wall time).
-Both planted faults (the logic's single-sample debounce step and a crossed
-pump bank weight) were caught. The whole CI run took 38.6 minutes of wall
-time and 146 CPU minutes on 8 cores, with SIGNOFF OPEN as its last line.
+The spur bench holds the PFD, pump, loop filter, window comparator and bias
+on transistors in lock at N = 24, with fb at the offset of zero net pump
+charge that it finds itself. It takes the 250 MHz component of vctrl over 8
+reference periods (2.5 to 2.9 uV) and applies the narrow-band FM relation
+with the KVCO that it measures at the lock point. The phase bench balances
+the pump charge over four stepped ref-to-fb offsets at code 24 and vmid for
+each of 32 fixed seeds with a 15 mV threshold sigma on every device. The
+mean is -1.1 to -1.3 ps and sigma 7.8 to 8.4 ps, and the figure is the larger
+of the worst seed and |mean| + 3 sigma.
+
+The jitter bench is an estimate, as ngspice has no periodic noise analysis.
+It takes the impulse sensitivity of each ring node from 48 charge kicks in
+one transient at 200 steps a cycle and the device noise from .noise at 12
+frozen points of the cycle, adds the iband, filter resistor, pump, PFD and
+divider noise, and shapes each source with the loop measured at the corner.
+At slow it gives 1.48 ps for the ring's thermal noise and 0.17 ps for its
+flicker noise, 0.67, 0.60 and 0.71 ps for the band DAC, the bias with its
+filter and the fine path, 0.40 ps for the filter resistor, 0.17 ps for the
+pump and 0.10 ps each for the PFD and divider. Phase noise by source is
+plotted in `doc/phase_noise.png`. The noiseless transient's own jitter is
+never used.
+
+Every block's shortest bench ran once at four crossings outside CI (slow
+devices at -40 C, fast devices at 0.665 V and 125 C, and the passives 20 %
+off against slow and fast devices), and every row is met at each of them
+(crossings record). With every wire load doubled (`make wire_load`, wire
+load record), the largest moves are in the spur (4.1 dB worse at slow,
+4.6 dB at fast, 13.8 dB at slow and -40 C, the worst -91.5 dBc), the static
+phase error (3.4 to 5.5 ps more, at most 30.8 ps, as the PFD's reset pulse
+grows by 22 to 26 %) and bandwidth_low at slow (21 kHz lower, 3.967 MHz).
+The loop rows at fast at the doubled load are given in that record.
+
+The CI run at 9310904 took 40.9 minutes of wall time and 213 CPU minutes on
+8 cores, against an aim of 30 minutes, with SIGNOFF OPEN as its last line.
+`make test` took 607 CPU s (7.7 minutes). The loop bench cost 1472, 1380
+and 1722 CPU s (typical, slow, fast), the phase bench 522 to 542 CPU s a
+corner against a budget of 480, the spur bench 82 to 117 CPU s and the
+jitter bench 242 CPU s. All three planted faults were caught: the logic's
+single-sample debounce step, a crossed pump bank weight (bandwidth_low
+1.26 MHz at slow) and a pump up source built of two of its six instances
+(static_phase 150 to 216 ps).
 
 The loop bench also ran at N = 12 and 16 and from a -100 ps step at typical
 (`make loop_settings`, `make loop_negative_step`; loop settings record): each
 meets the lock rows, with agreement 7.0, 10.6 and 3.3 %. The preset-release
-bench (`make test`, N = 24, typical, run `build/preset`) gave a first pump
-pulse of 71.7 ps against 300 ps and three of three comparator samples in
-band, and 71.5 ps at N = 12 and 16 (`make preset_settings`). The divider
-check in `make test` finds the first fb edge on the Nth input edge after the
-release, and division by N, for every N from 12 to 24, and once each at slow
-and fast. The band plan over 32 mismatch seeds misses at no seed at typical
-or slow (least fmax 6.972 and 6.240 GHz, least overlap 45.4 and 36.7 %).
+bench (`make test`, N = 24, typical) gives a first pump pulse of 71.7 ps
+against 300 ps and three of three comparator samples in band, and 71.5 ps at
+N = 12 and 16 (`make preset_settings`). The divider check in `make test`
+finds the first fb edge on the Nth input edge after the release, and
+division by N, for every N from 12 to 24. The band plan over 32 mismatch
+seeds misses at no seed at typical or slow (least fmax 6.972 and 6.240 GHz,
+least overlap 45.4 and 36.7 %).
 
 Every row that is not met yet, every part of the specification not yet
 built and the reason for each stand in `signoff/pending`, which CI prints.
@@ -123,6 +167,8 @@ Further design runs, outside CI, are listed below.
 | preset_settings | the preset-release bench at N = 12 and 16 |
 | loop_settings | the loop bench at N = 12 and 16 |
 | loop_negative_step | the loop bench from a -100 ps phase step |
+| crossings | the shortest block benches at the four corner crossings |
+| wire_load | every bench at every corner with every wire load doubled, and its table |
 
 `bash .ci/run` does what CI does: set-up, build, `make test`, the pending
 list and `signoff run signoff/achtileclock.toml`.
@@ -135,11 +181,13 @@ to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending`.
 
 The lock transient of the typical loop bench, with the model beside both
-runs, is in `doc/lock_transient.png`, and the tuning curves at the three
-corners in `doc/tuning_curves.png`. Each plot names the run that made it.
+runs, is in `doc/lock_transient.png`, the tuning curves at the three
+corners in `doc/tuning_curves.png` and the estimated phase noise by source
+at slow in `doc/phase_noise.png`. Each plot names the run that made it.
 The records in doc/ hold the divider check, the preset release by setting,
-the loop bench at other settings and steps, the band plan under mismatch and
-the oscillator at the crossings.
+the loop bench at other settings and steps, the band plan under mismatch,
+every block's shortest bench at the crossings and every margin at the
+doubled wire load.
 
 ## 3. Layout of the tree
 
