@@ -213,21 +213,21 @@ values as the model bench (``benches/crossings.py --bench spur --bench
 phase``). The figures are listed below, with the corners' own figures for
 comparison.
 
-=============  ========  ======  ======  =====  =====  =========  =====  =============
-Run            Spur      Ripple  KVCO    Band   CPU    Static     CPU    Tree (spur,
-               (dBc)     (uV)    (GHz/V)        (s)    phase (ps) (s)    phase)
-=============  ========  ======  ======  =====  =====  =========  =====  =============
-slow_cold      -107.83   1.284   1.582   30     93.7   25.14      436.7  1001328,
+=============  =======  ======  =======  ====  =====  ==========  =====  =============
+Run            Spur     Ripple  KVCO     Band  CPU    Static      CPU    Tree (spur,
+               (dBc)    (uV)    (GHz/V)        (s)    phase (ps)  (s)    phase)
+=============  =======  ======  =======  ====  =====  ==========  =====  =============
+slow_cold      -107.83  1.284   1.582    30    93.7   25.14       436.7  1001328,
                                                                          a3d73f0-dirty
-fast_hot       -93.15    3.693   2.978   14     77.8   26.20      413.3  1001328,
+fast_hot       -93.15   3.693   2.978    14    77.8   26.20       413.3  1001328,
                                                                          847bcb4-dirty
-slow_passives  -92.45    4.347   2.742   16     66.4   30.74      389.6  1001328
-fast_passives  -98.93    3.234   1.748   27     105.4  20.23      544.2  1001328
-typical        -98.00    2.919   2.157   22     69.2   24.53      501.9
-slow           -102.70   2.498   1.467   27     62.6   26.36      507.5
-fast           -96.07    2.516   3.124   18     87.4   24.98      435.5
-Limit          <= -35                                  <= 60
-=============  ========  ======  ======  =====  =====  =========  =====  =============
+slow_passives  -92.45   4.347   2.742    16    66.4   30.74       389.6  1001328
+fast_passives  -98.93   3.234   1.748    27    105.4  20.23       544.2  1001328
+typical        -98.00   2.919   2.157    22    69.2   24.53       501.9
+slow           -102.70  2.498   1.467    27    62.6   26.36       507.5
+fast           -96.07   2.516   3.124    18    87.4   24.98       435.5
+Limit          <= -35                                 <= 60
+=============  =======  ======  =======  ====  =====  ==========  =====  =============
 
 Both rows are met at every crossing with wide margin. The spur is largest
 with the passives at 0.8 against slow devices (-92.5 dBc), where KVCO goes

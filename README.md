@@ -121,7 +121,9 @@ load record), the largest moves are in the spur (4.1 dB worse at slow,
 4.6 dB at fast, 13.8 dB at slow and -40 C, the worst -91.5 dBc), the static
 phase error (3.4 to 5.5 ps more, at most 30.8 ps, as the PFD's reset pulse
 grows by 22 to 26 %) and bandwidth_low at slow (21 kHz lower, 3.967 MHz).
-The loop rows at fast at the doubled load are given in that record.
+At fast the loop bench's transistor run stopped at the doubled load and
+met every lock row when rerun at a 2.0 ps bound, which the bench now does
+by itself. The doubled-load runs are in `build/wire_load`.
 
 The CI run at 9310904 took 40.9 minutes of wall time and 213 CPU minutes on
 8 cores, against an aim of 30 minutes, with SIGNOFF OPEN as its last line.
