@@ -37,14 +37,14 @@ bench run. The bias cell's operating point draws from its own seed
 (seed + 100000), so that its devices are not paired with the ring's. The
 options are listed below.
 
-============  ==================  ==========================================
-Option        Default             Meaning
-============  ==================  ==========================================
---corner      typical and slow    corner to run, repeatable
---seeds       1-32                seeds, as a list or ranges (1-8,12)
---jobs        4                   seeds simulated at once
---out         build/overlap_seeds folder of the run, one folder a seed
-============  ==================  ==========================================
+========  ===================  ====================================
+Option    Default              Meaning
+========  ===================  ====================================
+--corner  typical and slow     corner to run, repeatable
+--seeds   1-32                 seeds, as a list or ranges (1-8,12)
+--jobs    4                    seeds simulated at once
+--out     build/overlap_seeds  folder of the run, one folder a seed
+========  ===================  ====================================
 
 The script writes ``seeds.txt`` in each corner's folder and exits with 1 when
 a seed misses and with 2 when a seed fails to simulate. Every figure comes
