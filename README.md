@@ -34,7 +34,7 @@ only the fine loop settles.
 
 The table below gives every figure that the sign-off judges, at each corner,
 from one CI run (`bash .ci/run` on a fresh clone with HOME empty, tree
-9310904, run folders under `build/signoff/achtileclock/spec/BENCH/CORNER`).
+756c70a, run folders under `build/signoff/achtileclock/spec/BENCH/CORNER`).
 Every transistor figure comes from the schematic, since nothing analog is
 drawn on ASAP7. The vco rows come from transistor runs of the oscillator
 chain, and the loop-dynamics rows from the real-number model fitted at the
@@ -125,15 +125,17 @@ At fast the loop bench's transistor run stopped at the doubled load and
 met every lock row when rerun at a 2.0 ps bound, which the bench now does
 by itself. The doubled-load runs are in `build/wire_load`.
 
-The CI run at 9310904 took 40.9 minutes of wall time and 213 CPU minutes on
-8 cores, against an aim of 30 minutes, with SIGNOFF OPEN as its last line.
-`make test` took 607 CPU s (7.7 minutes). The loop bench cost 1472, 1380
-and 1722 CPU s (typical, slow, fast), the phase bench 522 to 542 CPU s a
-corner against a budget of 480, the spur bench 82 to 117 CPU s and the
-jitter bench 242 CPU s. All three planted faults were caught: the logic's
-single-sample debounce step, a crossed pump bank weight (bandwidth_low
-1.26 MHz at slow) and a pump up source built of two of its six instances
-(static_phase 150 to 216 ps).
+The CI run at 756c70a took 35.8 minutes of wall time and 190 CPU minutes
+on 8 cores, against an aim of 30 minutes, with SIGNOFF OPEN as its last
+line. `make test` took 434 CPU s (5.6 minutes). The loop bench cost 1060,
+1044 and 1218 CPU s (typical, slow, fast), the phase bench 506 to 527 CPU s
+a corner against a budget of 480, the spur bench 90 to 129 CPU s and the
+jitter bench 286 CPU s. An earlier CI run at 9310904 gave the same figures
+for every row, and took 40.9 minutes with other runs beside it on the
+machine, where the fast loop bench cost 1722 CPU s. All three planted faults
+were caught: the logic's single-sample debounce step, a crossed pump bank
+weight (bandwidth_low 1.26 MHz at slow) and a pump up source built of two
+of its six instances (static_phase 150 to 216 ps).
 
 The loop bench also ran at N = 12 and 16 and from a -100 ps step at typical
 (`make loop_settings`, `make loop_negative_step`; loop settings record): each
