@@ -386,14 +386,9 @@ ACCOUNTS = {"steps": "Transient timepoints", "rejected": "Rejected timepoints",
 
 
 def check_log(deck, status, output):
-    # ngspice can abort and still exit 0
-    if status != 0 or "SIMULATION DONE" not in output:
-        tail = "\n".join(output.splitlines()[-15:])
-        raise spicerun.SimulationError(f"{deck} failed (exit {status}):\n{tail}")
+    spicerun.check_output(deck, status, output)
     for line in output.splitlines():
-        lowered = line.lower()
-        if (lowered.startswith("error") or "timestep too small" in lowered
-                or "ic on non-existent node" in lowered):
+        if "ic on non-existent node" in line.lower():
             raise spicerun.SimulationError(f"{deck}: {line.strip()}")
 
 
@@ -619,29 +614,26 @@ def loop_mode(corner, folder, n, step):
         settling.process.kill()
         settling.wait_quietly()
         raise
-    runs = {"settling": settling, "transistor": transistor}
-    for name in ("settling", "transistor"):
+    try:
+        settling.wait()
+        spent["settling"].append(settling.cpu_s)
         try:
-            try:
-                runs[name].wait()
-            except spicerun.SimulationError:
-                # a stop exits 1, so the log and not the message names its cause
-                stopped = "timestep too small" in runs[name].log.read_text(errors="replace").lower()
-                if name != "transistor" or not stopped:
-                    raise
-                spent[name].append(runs[name].cpu_s)
-                runs[name].log.rename(whole / "loop_stopped.log")
-                print(f"transistor run stopped at a {TRANSISTOR_STEP * 1e12:g} ps bound, "
-                      f"rerun at {TRANSISTOR_RETRY * 1e12:g} ps")
-                runs[name] = start_transistor(TRANSISTOR_RETRY)
-                runs[name].wait()
-        except BaseException:
-            for other in runs.values():
-                other.process.kill()
-                other.wait_quietly()
-            raise
-        spent[name].append(runs[name].cpu_s)
-    transistor = runs["transistor"]
+            transistor.wait()
+        except spicerun.SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            spent["transistor"].append(transistor.cpu_s)
+            transistor.log.rename(whole / "loop_stopped.log")
+            print(f"transistor run stopped at a {TRANSISTOR_STEP * 1e12:g} ps bound, "
+                  f"rerun at {TRANSISTOR_RETRY * 1e12:g} ps")
+            transistor = start_transistor(TRANSISTOR_RETRY)
+            transistor.wait()
+        spent["transistor"].append(transistor.cpu_s)
+    except BaseException:
+        for run in (settling, transistor):
+            run.process.kill()
+            run.wait_quietly()
+        raise
 
     # settling figures
     table = waveform.read_wrdata(settle / "loop.dat")

@@ -63,17 +63,29 @@ def run(folder, deck_name, text, end_marker="SIMULATION DONE"):
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                 stdout=handle, stderr=subprocess.STDOUT).returncode
     seconds = child_cpu_seconds() - before
-    output = log.read_text(errors="replace")
+    check_output(deck, status, log.read_text(errors="replace"), end_marker)
+    return seconds
+
+
+def check_output(deck, status, output, end_marker="SIMULATION DONE"):
+    """Raise SimulationError unless the run's log shows a whole run.
+
+    A transient that stops can still reach the end marker and exit 1, with
+    the stop's line far above the log's tail (under rusage, for example), so
+    the message names that line wherever it stands.
+    """
+    lines = output.splitlines()
 
     # ngspice can abort and still exit 0
     if status != 0 or end_marker not in output:
-        tail = "\n".join(output.splitlines()[-15:])
-        raise SimulationError(f"{deck} failed (exit {status}):\n{tail}")
-    for line in output.splitlines():
+        tail = "\n".join(lines[-15:])
+        stops = [line.strip() for line in lines if "timestep too small" in line.lower()]
+        cause = f"\n{stops[0]}" if stops and stops[0] not in tail else ""
+        raise SimulationError(f"{deck} failed (exit {status}):\n{tail}{cause}")
+    for line in lines:
         lowered = line.lower()
         if lowered.startswith("error") or "timestep too small" in lowered:
             raise SimulationError(f"{deck}: {line.strip()}")
-    return seconds
 
 
 def kit_cells(folder):

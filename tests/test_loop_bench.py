@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import loop  # noqa: E402
+from benches import loop, spicerun  # noqa: E402
 
 T = loop.T_REF
 
@@ -44,3 +44,17 @@ def test_settling_run_reference_is_periodic_after_the_write():
     write = loop.write_edge(loop.SETTLING_START)
     tail = [edge for edge in edges if edge >= write]
     assert all(b - a == pytest.approx(T) for a, b in zip(tail, tail[1:]))
+
+
+def test_stop_far_above_the_tail_is_named():
+    output = "\n".join(["doAnalyses: TRAN:  Timestep too small; time = 1.85e-08",
+                        "tran simulation(s) aborted"] + [f"rusage line {i}" for i in range(20)]
+                       + ["SIMULATION DONE"])
+    with pytest.raises(spicerun.SimulationError, match="(?i)timestep too small"):
+        loop.check_log("loop.sp", 1, output)
+
+
+def test_whole_run_passes_and_missing_ic_node_fails():
+    loop.check_log("loop.sp", 0, "Transient analysis\nSIMULATION DONE\n")
+    with pytest.raises(spicerun.SimulationError, match="non-existent"):
+        loop.check_log("loop.sp", 0, "Warning: ic on non-existent node xip.x\nSIMULATION DONE\n")
