@@ -15,6 +15,7 @@ from benches.lock_band import LockBandError, lock_band  # noqa: E402
 from benches.loop import VCTRL_LOAD               # noqa: E402
 from measure import MeasureError, waveform        # noqa: E402
 from measure import spur as measure               # noqa: E402
+from measure.loop import filter_charges           # noqa: E402
 from measure.model import filter_values           # noqa: E402
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -245,7 +246,7 @@ def zero_offset(corner, folder, lock, bias, c1, c2, spent):
     for segment, offset in enumerate(PROBE_OFFSETS):
         first = segment * PROBE_CYCLES + PROBE_SKIP
         times = [quiet_time(cycle) for cycle in range(first, (segment + 1) * PROBE_CYCLES + 1)]
-        charges = measure.charges_per_cycle(table["time"], table["v(vc1)"], table["v(vctrl)"], c1, c2, times)
+        charges = filter_charges(times, table["time"], table["v(vc1)"], table["v(vctrl)"], c1, c2)
         points.append((offset, float(np.mean(charges))))
         print(f"probe_charge_{segment + 1}_fc = {points[-1][1] * 1e15:.4f}")
     offset, slope = measure.zero_charge_offset(*points)
@@ -280,8 +281,8 @@ def spur_bench(corner, folder):
     amplitude, drift, _ = measure.reference_component(table["time"], table["v(vctrl)"], T_REF, start, stop)
     spur = measure.spur_dbc(lock["kvco"], amplitude, F_REF)
     times = [quiet_time(cycle) for cycle in range(SETTLE_CYCLES, cycles + 1)]
-    residual = float(np.mean(measure.charges_per_cycle(table["time"], table["v(vc1)"], table["v(vctrl)"],
-                                                       c1, c2, times)))
+    residual = float(np.mean(filter_charges(times, table["time"], table["v(vc1)"], table["v(vctrl)"],
+                                              c1, c2)))
 
     print(f"spur_dbc = {spur:.2f}")
     print(f"ripple_uv = {amplitude * 1e6:.3f}")

@@ -130,7 +130,7 @@ def filter_charges(edge_times, t, vc1, vctrl, c1, c2):
         raise MeasureError(f"{edges.size} edges, a filter charge needs two")
     if edges[0] < t[0] or edges[-1] > t[-1]:
         raise MeasureError("edge times reach outside the filter record")
-    if c1 <= 0 or c2 <= 0:
+    if not c1 > 0 or not c2 > 0:
         raise MeasureError(f"filter capacitors must be positive (c1 = {c1}, c2 = {c2})")
 
     v1 = np.interp(edges, t, vc1)

@@ -117,19 +117,6 @@ def spur_dbc(kvco, amplitude, f_ref):
 # Offset of zero pump charge
 # ---------------------------------------------------------------------------
 
-def charges_per_cycle(t, vc1, vctrl, c1, c2, times):
-    """Filter charge C1 dv(vc1) + C2 dv(vctrl) over each interval of times, in C."""
-    times = np.asarray(times, dtype=float)
-    t = np.asarray(t, dtype=float)
-    if times.size < 2:
-        raise MeasureError(f"{times.size} sample times, a charge needs two")
-    if times[0] < t[0] or times[-1] > t[-1]:
-        raise MeasureError("sample times reach outside the record")
-    if not c1 > 0 or not c2 > 0:
-        raise MeasureError(f"filter capacitors must be positive (c1 = {c1}, c2 = {c2})")
-    return c1 * np.diff(np.interp(times, t, vc1)) + c2 * np.diff(np.interp(times, t, vctrl))
-
-
 def zero_charge_offset(first, second):
     """Offset (s) at which the net charge a cycle is zero, on the line
     through two (offset, charge) points. Returns (offset, slope in A)."""

@@ -12,8 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError                                          # noqa: E402
-from measure.spur import (charges_per_cycle, reference_component,          # noqa: E402
-                          ripple_from_file, spur_dbc, zero_charge_offset)
+from measure.loop import filter_charges                                   # noqa: E402
+from measure.spur import (reference_component, ripple_from_file,          # noqa: E402
+                          spur_dbc, zero_charge_offset)
 
 CASES     = Path(__file__).resolve().parent / "cases"
 PERIOD    = 4e-9
@@ -118,12 +119,12 @@ def test_crossed_pump_fails():
         zero_charge_offset((0.0, 1e-16), (10e-12, -1e-16))
 
 
-def test_charges_per_cycle():
+def test_filter_charges_per_cycle():
     t = np.linspace(0, 4 * PERIOD, 401)
     vc1 = 0.4 + 1e-3 * t / PERIOD
     vctrl = 0.4 + 2e-3 * t / PERIOD
     times = [0.5 * PERIOD, 1.5 * PERIOD, 2.5 * PERIOD]
-    charges = charges_per_cycle(t, vc1, vctrl, 14e-12, 0.7e-12, times)
+    charges = filter_charges(times, t, vc1, vctrl, 14e-12, 0.7e-12)
     assert charges == pytest.approx([14e-15 + 1.4e-15] * 2, rel=1e-9)
 
 
