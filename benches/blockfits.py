@@ -145,6 +145,19 @@ def edge_source(name, vdd):
     return f"v{name} {name}src 0 PWL({' '.join(points)})"
 
 
+def pfd_drivers(ref, fb, vdd, release=RESET_RELEASE, reset="rst"):
+    """ref and fb sources through the source resistance into kit buffers,
+    and the PFD reset released at release through a kit buffer."""
+    return f"""{ref}
+Rref  refsrc refin {SOURCE_R}
+Xref  0 vdrv refin ref BUFx2_ASAP7_75t_L
+{fb}
+Rfb   fbsrc fbin {SOURCE_R}
+Xfb   0 vdrv fbin fb BUFx2_ASAP7_75t_L
+vrst  rstsrc 0 PWL(0 {vdd} {release:.4e} {vdd} {release + EDGE:.4e} 0)
+Xrst  0 vdrv rstsrc {reset} HB1xp67_ASAP7_75t_L"""
+
+
 def pfd_deck(corner):
     vdd = corner["vdd"]
     codes = "\n".join(f"vcode{bit} code{bit} 0 {vdd * level:.6g}"
@@ -164,14 +177,7 @@ def pfd_deck(corner):
 *   vmid        ideal source at 0.5 vdd
 
 {supply(corner)}
-{edge_source("ref", vdd)}
-Rref  refsrc refin {SOURCE_R}
-Xref  0 vdrv refin ref BUFx2_ASAP7_75t_L
-{edge_source("fb", vdd)}
-Rfb   fbsrc fbin {SOURCE_R}
-Xfb   0 vdrv fbin fb BUFx2_ASAP7_75t_L
-vrst  rstsrc 0 PWL(0 {vdd} {RESET_RELEASE:.4e} {vdd} {RESET_RELEASE + EDGE:.4e} 0)
-Xrst  0 vdrv rstsrc rst HB1xp67_ASAP7_75t_L
+{pfd_drivers(edge_source("ref", vdd), edge_source("fb", vdd), vdd)}
 {codes}
 vpre  preset 0 0
 vmid  vmid 0 {VMID_SHARE * vdd:.6f}

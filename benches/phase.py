@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import spicerun, vco                 # noqa: E402
+from benches.blockfits import pfd_drivers         # noqa: E402
 from measure import MeasureError                  # noqa: E402
 from measure import phase as measure              # noqa: E402
 
@@ -197,14 +198,7 @@ Xbias ibias nbias pbias vdd 0 bias
 Rpbias pbias vdd 1meg
 
 * clocks
-{clock_source("ref", vdd, [0.0] * len(offsets))}
-Rref  refsrc refin {SOURCE_R}
-Xref  0 vdrv refin ref BUFx2_ASAP7_75t_L
-{clock_source("fb", vdd, offsets)}
-Rfb   fbsrc fbin {SOURCE_R}
-Xfb   0 vdrv fbin fb BUFx2_ASAP7_75t_L
-vrst  rstsrc 0 PWL(0 {vdd} {RESET_RELEASE:.4e} {vdd} {RESET_RELEASE + EDGE:.4e} 0)
-Xrst  0 vdrv rstsrc rst HB1xp67_ASAP7_75t_L
+{pfd_drivers(clock_source("ref", vdd, [0.0] * len(offsets)), clock_source("fb", vdd, offsets), vdd, RESET_RELEASE)}
 
 * controls
 {codes}

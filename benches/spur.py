@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import spicerun                      # noqa: E402
+from benches.blockfits import pfd_drivers         # noqa: E402
 from benches.lock_band import LockBandError, lock_band  # noqa: E402
 from benches.loop import VCTRL_LOAD               # noqa: E402
 from measure import MeasureError, waveform        # noqa: E402
@@ -118,14 +119,8 @@ Xbias ibias nbias pbias vdd 0 bias
 Rpbias pbias vdd 1meg
 
 * reference, feedback and reset
-{clock_source("ref", vdd, [0.0] * len(offsets))}
-Rref  refsrc refin {SOURCE_R}
-Xref  0 vdrv refin ref BUFx2_ASAP7_75t_L
-{clock_source("fb", vdd, offsets)}
-Rfb   fbsrc fbin {SOURCE_R}
-Xfb   0 vdrv fbin fb BUFx2_ASAP7_75t_L
-vrst  rstsrc 0 PWL(0 {vdd} {RESET_RELEASE:.4e} {vdd} {RESET_RELEASE + EDGE:.4e} 0)
-Xrst  0 vdrv rstsrc pfd_rst HB1xp67_ASAP7_75t_L
+{pfd_drivers(clock_source("ref", vdd, [0.0] * len(offsets)), clock_source("fb", vdd, offsets), vdd,
+             RESET_RELEASE, "pfd_rst")}
 {levels}
 vpre  preset 0 0
 
