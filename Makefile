@@ -7,7 +7,7 @@ RTL     := $(sort $(wildcard rtl/*.sv))
 BUILD   := build
 CORNER  ?= typical
 
-.PHONY: all setup build test logic loop loop_settings loop_negative_step overlap_seeds preset_settings signoff clean wire_load crossings
+.PHONY: all setup build test unit_tests logic_tests divider_check preset_check logic loop loop_settings loop_negative_step overlap_seeds preset_settings signoff clean wire_load crossings
 
 all: build test
 
@@ -42,10 +42,23 @@ $(BUILD)/logic/synth.json: $(RTL)
 # ---------------------------------------------------------------------------
 # Tests
 # ---------------------------------------------------------------------------
+# The parts share no files, so they run side by side, each one's output
+# kept together.
+TESTS := unit_tests logic_tests divider_check preset_check
+
 test: build
+	$(MAKE) --no-print-directory -j 4 --output-sync=target $(TESTS)
+
+unit_tests:
 	python3 -m pytest -q tests
+
+logic_tests:
 	bash tests/logic/run.sh
+
+divider_check:
 	python3 benches/divider.py $(BUILD)/divider
+
+preset_check:
 	python3 benches/preset.py $(BUILD)/preset
 
 # ---------------------------------------------------------------------------
