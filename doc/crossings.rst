@@ -311,8 +311,9 @@ measured. Seed 1 at slow_cold gave -1.654 ps from its own operating point and
 Each bench mend above is kept in the sign-off as a row of the project's own
 configuration at the crossing that found it, so CI reruns the mended path.
 The rows hold the specification's limits. The preset bench is not a
-sign-off bench, so its two crossings are rerun only by ``make crossings``,
-and the pending list names them.
+sign-off bench and has no row of its own, so its two mended crossings
+(slow_cold and fast_passives, section 8.2) are listed here instead, and are
+rerun by ``make crossings`` outside CI, as every crossing run is.
 
 ===========================  =======  =====================  ==========
 Row                          Bench    Corner and values      Limit
