@@ -7,7 +7,7 @@ RTL     := $(sort $(wildcard rtl/*.sv))
 BUILD   := build
 CORNER  ?= typical
 
-.PHONY: all setup build test unit_tests logic_tests divider_check preset_check logic loop loop_settings loop_negative_step overlap_seeds preset_settings signoff clean wire_load crossings
+.PHONY: all setup build test unit_tests logic_tests divider_check preset_check bringup logic loop loop_settings loop_negative_step overlap_seeds preset_settings signoff clean wire_load crossings
 
 all: build test
 
@@ -44,7 +44,7 @@ $(BUILD)/logic/synth.json: $(RTL)
 # ---------------------------------------------------------------------------
 # The parts share no files, so they run side by side, each one's output
 # kept together.
-TESTS := unit_tests logic_tests divider_check preset_check
+TESTS := unit_tests logic_tests divider_check preset_check bringup
 
 test: build
 	$(MAKE) --no-print-directory -j 4 --output-sync=target $(TESTS)
@@ -60,6 +60,13 @@ divider_check:
 
 preset_check:
 	python3 benches/preset.py $(BUILD)/preset
+
+# ---------------------------------------------------------------------------
+# Bring-up driver
+# ---------------------------------------------------------------------------
+# the C driver against the model in Verilator, about 40 CPU seconds
+bringup:
+	python3 sw/harness/bringup.py $(BUILD)/bringup
 
 # ---------------------------------------------------------------------------
 # Design runs outside the sign-off
