@@ -47,13 +47,21 @@ HOLD          = 1
 # (node ibias) while the PFD resets, which at slow ends up to 130 ps after
 # the later edge, and 5 ps everywhere costs 800 steps a quiet reference
 # cycle. The quiet part of the cycle therefore steps at up to MAX_STEP,
-# and a PWL source on its own resistor puts breakpoints PACE apart from
-# each clock edge at the source until the pulses and the PFD's rearming
-# are over. A run that stops anyway is rerun at PACE throughout.
-MAX_STEP      = 50e-12
+# and a PWL source on its own resistor puts breakpoints PACE apart over
+# windows after each clock edge at the source: EARLY_WINDOW after the
+# earlier rising edge, while the first pulse turns on, RISE_WINDOW after
+# the later one, until the pulses and the PFD's rearming are over, and
+# FALL_WINDOW after each falling edge. A run that stops anyway is rerun at
+# PACE throughout.
+# ngspice cuts the step to a tenth at every breakpoint, so a window costs
+# about one step a picosecond. Breakpoints 10 ps apart moved the offset by
+# 0.8 ps, and 2.5 ps apart by 0.14 to 0.16 ps, against 5 ps.
+MAX_STEP      = 100e-12
 PACE          = 5e-12
-RISE_WINDOW   = (0.0, 200e-12)
-FALL_WINDOW   = (0.0, 60e-12)
+EARLY_WINDOW  = (0.0, 60e-12)
+RISE_WINDOW   = (0.0, 150e-12)
+FALL_WINDOW   = (0.0, 30e-12)
+TAIL          = 100e-12
 
 # Lock voltages as shares of vdd. The band search leaves vc1 anywhere in
 # the window, and the loop bench locks N = 24 within 45 mV of vmid, so the
@@ -128,12 +136,13 @@ def pace_source(offsets):
     for cycle, offset in enumerate(offsets):
         rise = FIRST_EDGE + cycle * T_REF
         first, last = min(rise, rise + offset), max(rise, rise + offset)
-        windows.append((first + RISE_WINDOW[0], last + RISE_WINDOW[1]))
+        windows.append((first + EARLY_WINDOW[0], first + EARLY_WINDOW[1]))
+        windows.append((last + RISE_WINDOW[0], last + RISE_WINDOW[1]))
         for edge in (rise + T_REF / 2, rise + offset + T_REF / 2):
             windows.append((edge + FALL_WINDOW[0], edge + FALL_WINDOW[1]))
     ticks = set()
     for start, stop in windows:
-        count = int(np.ceil((stop - start) / PACE))
+        count = int(np.ceil(round((stop - start) / PACE, 6)))
         ticks.update(round((start + index * PACE) * 1e15) for index in range(count + 1))
     points = [f"{tick * 1e-15:.6e} {index % 2}" for index, tick in enumerate(sorted(ticks))]
     body = "\n".join("+ " + " ".join(points[index:index + 6]) for index in range(0, len(points), 6))
@@ -141,7 +150,9 @@ def pace_source(offsets):
 
 
 def stop_time(offsets):
-    return FIRST_EDGE + (len(offsets) + 0.5) * T_REF
+    """Half a reference period after the last cycle's ref edge, where its
+    charge window ends, and TAIL more."""
+    return FIRST_EDGE + (len(offsets) - 0.5) * T_REF + TAIL
 
 
 def phase_deck(corner, blocks, rest, share, seed=None, step=MAX_STEP, guess=None, start=False, initial=None):
@@ -158,7 +169,7 @@ def phase_deck(corner, blocks, rest, share, seed=None, step=MAX_STEP, guess=None
                       for bit, value in zip((4, 3, 2, 1, 0), bits(CODE)))
     saved = "v(ref) v(fb) v(up) v(dn) v(vctrl) v(vc1) i(vsense)"
     nodeset = ""
-    if guess:
+    if guess and not initial:
         pairs = [f"v({node})={value:.6f}" for node, value in sorted(guess.items())]
         nodeset = "\n".join(".nodeset " + " ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6))
     held = {"vctrl": level, "vc1": level}
@@ -226,11 +237,12 @@ Cw8   vmid  0 {{cwire}}
 {pace_source(offsets)}
 
 * Newton from zero found no operating point at fast for some seeds (NaN on
-* the regulators' mirror nodes), so the bias and pump nodes start from the
-* nominal circuit's operating point at this corner. Where that fails too
-* (NaN on ibias at slow and -40 C), the rerun starts from every node of the
-* nominal operating point with uic, and settles within the first reference
-* cycle, which is not measured.
+* the regulators' mirror nodes), and from the nominal bias and pump nodes
+* none for some at slow and -40 C (NaN on ibias). A seed therefore starts
+* from every node of the nominal operating point at this corner with uic,
+* and settles within the first reference cycle, which is not measured.
+* A nominal run starts Newton from the nominal bias and pump nodes, and
+* starts with uic too where that fails.
 {nodeset}
 {conditions}
 .options method=trap
@@ -275,10 +287,10 @@ def zero_offset(corner, folder, blocks, rest, share, seed=None, start=(None, Non
     when fb lags ref."""
     folder = spicerun.prepare(folder)
     spicerun.write_describe(folder)
-    # a run whose operating point fails starts from the nominal one, and a
-    # transient that stops steps at PACE throughout
+    # a seed starts from the nominal operating point, as does a nominal run
+    # whose own fails, and a transient that stops steps at PACE throughout
     guess, nodes = start
-    step, initial = MAX_STEP, None
+    step, initial = MAX_STEP, (nodes if seed is not None else None)
     for attempt in range(3):
         try:
             spicerun.run(folder, "phase.sp", phase_deck(corner, blocks, rest, share, seed, step, guess,

@@ -235,3 +235,79 @@ def test_split_netlist_refuses_a_missing_block(tmp_path):
     netlist.write_text(".subckt pfd ref fb rst up upb dn dnb vdd vss\n.ends pfd\n")
     with pytest.raises(Exception, match="lacks"):
         bench.split_netlist(netlist, tmp_path)
+
+
+def pace_ticks(offsets):
+    text = bench.pace_source(offsets)
+    values = " ".join(line[1:] for line in text.splitlines() if line.startswith("+")).split()
+    return np.array([float(value) for value in values[0::2]])
+
+
+@pytest.mark.parametrize("offset", [-250 * PS, 250 * PS])
+def test_pace_leaves_the_gap_between_distant_edges(offset):
+    ticks = pace_ticks([0.0, offset])
+    rise = bench.FIRST_EDGE + bench.T_REF
+    first, last = min(rise, rise + offset), max(rise, rise + offset)
+    early = ticks[(ticks > first - 0.1 * PS) & (ticks < last - 0.1 * PS)]
+    late = ticks[(ticks > last - 0.1 * PS) & (ticks < last + bench.T_REF / 4)]
+    assert early[0] == pytest.approx(first, abs=1e-15)
+    assert early[-1] == pytest.approx(first + bench.EARLY_WINDOW[1], abs=1e-15)
+    assert late[0] == pytest.approx(last, abs=1e-15)
+    assert late[-1] == pytest.approx(last + bench.RISE_WINDOW[1], abs=1e-15)
+    assert np.diff(early) == pytest.approx(bench.PACE, abs=1e-15)
+
+
+def test_pace_covers_close_edges_without_a_gap():
+    ticks = pace_ticks([0.0, -30 * PS])
+    rise = bench.FIRST_EDGE + bench.T_REF
+    window = ticks[(ticks > rise - 30.1 * PS) & (ticks < rise + bench.T_REF / 4)]
+    assert window[0] == pytest.approx(rise - 30 * PS, abs=1e-15)
+    assert window[-1] == pytest.approx(rise + bench.RISE_WINDOW[1], abs=1e-15)
+    assert np.diff(window).max() <= bench.PACE + 1e-15
+
+
+def test_run_stops_after_the_last_charge_window():
+    plan, measured = bench.cycle_offsets()
+    window_end = bench.FIRST_EDGE + measured[-1] * bench.T_REF + bench.T_REF / 2
+    assert measured[-1] == len(plan) - 1
+    assert bench.stop_time(plan) == pytest.approx(window_end + bench.TAIL, abs=1e-15)
+    assert 0 < bench.TAIL < bench.T_REF / 4
+
+
+CORNER = {"vdd": 0.7, "header": "header.spice"}
+
+
+def test_seed_deck_starts_from_the_given_nodes():
+    nodes = {"ibias": 0.31, "xpump.n1": 0.2}
+    deck = bench.phase_deck(CORNER, "blocks.spice", "rest.spice", 0.5, seed=7, guess={"ibias": 0.3},
+                            initial=nodes)
+    tran = next(line for line in deck.splitlines() if line.startswith("tran "))
+    assert tran.endswith(" uic")
+    assert ".nodeset" not in deck
+    assert "v(ibias)=0.310000" in deck and "v(vctrl)=0.350000" in deck
+
+
+def test_nominal_deck_solves_its_operating_point():
+    deck = bench.phase_deck(CORNER, "blocks.spice", "rest.spice", 0.35, guess={"ibias": 0.3})
+    tran = next(line for line in deck.splitlines() if line.startswith("tran "))
+    assert not tran.endswith(" uic")
+    assert ".nodeset v(ibias)=0.300000" in deck
+    assert "v(vctrl)=0.245000" in deck
+
+
+def fake_runs(monkeypatch):
+    decks = []
+    monkeypatch.setattr(bench.spicerun, "run", lambda folder, name, text: decks.append(text))
+    monkeypatch.setattr(bench.measure, "record_points",
+                        lambda *args: ([-30 * PS, 30 * PS], [-2 * ICP * PS, 58 * ICP * PS]))
+    return decks
+
+
+def test_only_seeds_start_from_the_nominal_point(tmp_path, monkeypatch):
+    decks = fake_runs(monkeypatch)
+    start = ({"ibias": 0.3}, {"ibias": 0.3, "vctrl": 0.35})
+    seeded = bench.zero_offset(CORNER, tmp_path / "seed", "b", "r", 0.5, seed=3, start=start)
+    nominal = bench.zero_offset(CORNER, tmp_path / "nominal", "b", "r", 0.5, start=start)
+    assert seeded == nominal == pytest.approx(-28 * PS, abs=1e-3 * PS)
+    trans = [next(line for line in deck.splitlines() if line.startswith("tran ")) for deck in decks]
+    assert [line.endswith(" uic") for line in trans] == [True, False]
