@@ -149,10 +149,9 @@ upper trip point. The harness writes that copy into its run folder.
 
 The figures come from the model at the typical parameters of
 ``tests/cases/model_typical.params``, which hold the plan values, in the run of ``make
-bringup`` in ``build/bringup`` on tree 4e1926f-dirty. The uncommitted files of
-that tree were the phase bench and its test, which the harness does not use.
-Every one of the 29 cases passed. The Verilator build took 29 to 36 CPU
-seconds from an empty folder, and the two suites about 3 CPU seconds.
+bringup`` in ``build/bringup`` on tree fe7f733. Every one of the 29 cases
+passed. The run took 31.5 CPU seconds, of which 28.6 went to the build from
+an empty folder.
 
 5.1 Cold start
 --------------
