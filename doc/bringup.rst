@@ -148,10 +148,10 @@ upper trip point. The harness writes that copy into its run folder.
 ==========
 
 The figures come from the model at the typical parameters of
-``tests/cases/model_typical.params``, which hold the plan values, in the run of ``make
-bringup`` in ``build/bringup`` on tree fe7f733. Every one of the 29 cases
-passed. The run took 31.5 CPU seconds, of which 28.6 went to the build from
-an empty folder.
+``tests/cases/model_typical.params``, which hold the plan values, in the run
+of ``make bringup`` in ``build/bringup`` on tree fe7f733. Every one of the 29
+cases passed. The run took 31.5 CPU seconds, of which 28.6 went to the build
+from an empty folder.
 
 5.1 Cold start
 --------------
