@@ -63,6 +63,11 @@ RISE_WINDOW   = (0.0, 150e-12)
 FALL_WINDOW   = (0.0, 30e-12)
 TAIL          = 100e-12
 
+# A run started with uic from the nominal operating point stopped at 81 ps
+# (node ibias) at the 100 ps bound while a mismatched bias settled, so its
+# first 200 ps are paced as well.
+SETTLE_WINDOW = (0.0, 200e-12)
+
 # Lock voltages as shares of vdd. The band search leaves vc1 anywhere in
 # the window, and the loop bench locks N = 24 within 45 mV of vmid, so the
 # seeds run at vmid and the nominal circuit runs at the window edges too.
@@ -130,9 +135,10 @@ def clock_source(name, vdd, offsets):
     return f"v{name} {name}src 0 PWL(\n{body})"
 
 
-def pace_source(offsets):
-    """Breakpoints PACE apart over the windows around every clock edge."""
-    windows = []
+def pace_source(offsets, settle=False):
+    """Breakpoints PACE apart over the windows after every clock edge, and
+    over SETTLE_WINDOW from the start with settle set."""
+    windows = [SETTLE_WINDOW] if settle else []
     for cycle, offset in enumerate(offsets):
         rise = FIRST_EDGE + cycle * T_REF
         first, last = min(rise, rise + offset), max(rise, rise + offset)
@@ -169,7 +175,7 @@ def phase_deck(corner, blocks, rest, share, seed=None, step=MAX_STEP, guess=None
                       for bit, value in zip((4, 3, 2, 1, 0), bits(CODE)))
     saved = "v(ref) v(fb) v(up) v(dn) v(vctrl) v(vc1) i(vsense)"
     nodeset = ""
-    if guess and not initial:
+    if guess:
         pairs = [f"v({node})={value:.6f}" for node, value in sorted(guess.items())]
         nodeset = "\n".join(".nodeset " + " ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6))
     held = {"vctrl": level, "vc1": level}
@@ -234,15 +240,14 @@ Cw7   nbias 0 {{cwire}}
 Cw8   vmid  0 {{cwire}}
 
 * time-step breakpoints
-{pace_source(offsets)}
+{pace_source(offsets, settle=bool(initial))}
 
 * Newton from zero found no operating point at fast for some seeds (NaN on
-* the regulators' mirror nodes), and from the nominal bias and pump nodes
-* none for some at slow and -40 C (NaN on ibias). A seed therefore starts
-* from every node of the nominal operating point at this corner with uic,
-* and settles within the first reference cycle, which is not measured.
-* A nominal run starts Newton from the nominal bias and pump nodes, and
-* starts with uic too where that fails.
+* the regulators' mirror nodes), so the bias and pump nodes start from the
+* nominal circuit's operating point at this corner. Where that fails too
+* (NaN on ibias at slow and -40 C), the rerun starts from every node of the
+* nominal operating point with uic, and settles within the first reference
+* cycle, which is not measured.
 {nodeset}
 {conditions}
 .options method=trap
@@ -287,10 +292,10 @@ def zero_offset(corner, folder, blocks, rest, share, seed=None, start=(None, Non
     when fb lags ref."""
     folder = spicerun.prepare(folder)
     spicerun.write_describe(folder)
-    # a seed starts from the nominal operating point, as does a nominal run
-    # whose own fails, and a transient that stops steps at PACE throughout
+    # a run whose operating point fails starts from the nominal one, and a
+    # transient that stops steps at PACE throughout
     guess, nodes = start
-    step, initial = MAX_STEP, (nodes if seed is not None else None)
+    step, initial = MAX_STEP, None
     for attempt in range(3):
         try:
             spicerun.run(folder, "phase.sp", phase_deck(corner, blocks, rest, share, seed, step, guess,

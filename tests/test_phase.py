@@ -237,8 +237,8 @@ def test_split_netlist_refuses_a_missing_block(tmp_path):
         bench.split_netlist(netlist, tmp_path)
 
 
-def pace_ticks(offsets):
-    text = bench.pace_source(offsets)
+def pace_ticks(offsets, settle=False):
+    text = bench.pace_source(offsets, settle)
     values = " ".join(line[1:] for line in text.splitlines() if line.startswith("+")).split()
     return np.array([float(value) for value in values[0::2]])
 
@@ -277,14 +277,14 @@ def test_run_stops_after_the_last_charge_window():
 CORNER = {"vdd": 0.7, "header": "header.spice"}
 
 
-def test_seed_deck_starts_from_the_given_nodes():
+def test_deck_from_given_nodes_uses_uic_and_paces_the_start():
     nodes = {"ibias": 0.31, "xpump.n1": 0.2}
     deck = bench.phase_deck(CORNER, "blocks.spice", "rest.spice", 0.5, seed=7, guess={"ibias": 0.3},
                             initial=nodes)
     tran = next(line for line in deck.splitlines() if line.startswith("tran "))
     assert tran.endswith(" uic")
-    assert ".nodeset" not in deck
     assert "v(ibias)=0.310000" in deck and "v(vctrl)=0.350000" in deck
+    assert "0.000000e+00 0 5.000000e-12 1" in deck
 
 
 def test_nominal_deck_solves_its_operating_point():
@@ -292,22 +292,39 @@ def test_nominal_deck_solves_its_operating_point():
     tran = next(line for line in deck.splitlines() if line.startswith("tran "))
     assert not tran.endswith(" uic")
     assert ".nodeset v(ibias)=0.300000" in deck
+    assert "0.000000e+00 0 5.000000e-12 1" not in deck
     assert "v(vctrl)=0.245000" in deck
 
 
-def fake_runs(monkeypatch):
+def fake_runs(monkeypatch, failures=0):
     decks = []
-    monkeypatch.setattr(bench.spicerun, "run", lambda folder, name, text: decks.append(text))
+
+    def run(folder, name, text):
+        decks.append(text)
+        if len(decks) <= failures:
+            (folder / "phase.log").write_text("Error: the operating point could not be simulated\n")
+            raise bench.spicerun.SimulationError("stopped")
+
+    monkeypatch.setattr(bench.spicerun, "run", run)
     monkeypatch.setattr(bench.measure, "record_points",
                         lambda *args: ([-30 * PS, 30 * PS], [-2 * ICP * PS, 58 * ICP * PS]))
     return decks
 
 
-def test_only_seeds_start_from_the_nominal_point(tmp_path, monkeypatch):
-    decks = fake_runs(monkeypatch)
+def test_failed_operating_point_reruns_from_the_nominal_nodes(tmp_path, monkeypatch):
+    decks = fake_runs(monkeypatch, failures=1)
     start = ({"ibias": 0.3}, {"ibias": 0.3, "vctrl": 0.35})
-    seeded = bench.zero_offset(CORNER, tmp_path / "seed", "b", "r", 0.5, seed=3, start=start)
-    nominal = bench.zero_offset(CORNER, tmp_path / "nominal", "b", "r", 0.5, start=start)
-    assert seeded == nominal == pytest.approx(-28 * PS, abs=1e-3 * PS)
+    found = bench.zero_offset(CORNER, tmp_path / "seed", "b", "r", 0.5, seed=3, start=start)
+    assert found == pytest.approx(-28 * PS, abs=1e-3 * PS)
     trans = [next(line for line in deck.splitlines() if line.startswith("tran ")) for deck in decks]
-    assert [line.endswith(" uic") for line in trans] == [True, False]
+    assert [line.endswith(" uic") for line in trans] == [False, True]
+    assert (tmp_path / "seed" / "phase_stopped_1.log").is_file()
+
+
+def test_only_a_run_started_from_given_nodes_is_paced_from_zero():
+    plain, settled = pace_ticks([0.0]), pace_ticks([0.0], settle=True)
+    assert plain[0] == pytest.approx(bench.FIRST_EDGE, abs=1e-15)
+    start = settled[settled < bench.SETTLE_WINDOW[1] + 0.1 * PS]
+    assert start[0] == 0.0 and start[-1] == pytest.approx(bench.SETTLE_WINDOW[1], abs=1e-15)
+    assert np.diff(start) == pytest.approx(bench.PACE, abs=1e-15)
+    assert set(plain) < set(settled)
