@@ -7,7 +7,7 @@ RTL     := $(sort $(wildcard rtl/*.sv))
 BUILD   := build
 CORNER  ?= typical
 
-.PHONY: all setup build test unit_tests logic_tests divider_check preset_check bringup logic loop loop_settings loop_negative_step overlap_seeds preset_settings signoff clean wire_load crossings
+.PHONY: all setup build test unit_tests logic_tests divider_check preset_check bringup logic loop loop_settings loop_negative_step overlap_seeds preset_settings signoff clean wire_load crossings flow
 
 all: build test
 
@@ -145,3 +145,10 @@ $(BUILD)/wire_load/estimated/%/exit_status:
 $(BUILD)/wire_load/%/exit_status:
 	signoff sim $(CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
 	  --at cwire=$(WIRE_LOAD) --out $(@D); status=$$?; mkdir -p $(@D); echo $$status > $@
+
+# ---------------------------------------------------------------------------
+# Logic layout
+# ---------------------------------------------------------------------------
+# the band logic through the stock OpenROAD flow on two cores, about 12 minutes
+flow:
+	bash flow/run.sh $(BUILD)/flow

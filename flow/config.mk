@@ -1,0 +1,34 @@
+# ---------------------------------------------------------------------------
+# config.mk  ORFS design configuration of the band logic
+# ---------------------------------------------------------------------------
+export PLATFORM               = asap7
+export DESIGN_NAME            = achtileclock_logic
+export DESIGN_NICKNAME        = achtileclock_logic
+
+export VERILOG_FILES          = $(sort $(wildcard $(DESIGN_DIR)/../rtl/*.sv))
+export SYNTH_HDL_FRONTEND     = slang
+export SDC_FILE               = $(DESIGN_DIR)/constraint.sdc
+
+# Corners
+# Synthesis maps to the slow library, because the platform defaults to the
+# fast one. Both corners are timed and repaired in every later step.
+export CORNER                 = WC
+export CORNERS                = slow fast
+export SLOW_LIB_FILES         = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES         = $(BC_NLDM_LIB_FILES)
+
+# Floorplan
+export CORE_UTILIZATION       = 40
+export CORE_ASPECT_RATIO      = 1
+export CORE_MARGIN            = 2
+
+# Repair
+# Both corners are repaired to 50 ps, because the flow's own timing can
+# differ from an independent run on the routed layout by some tens of ps.
+export HOLD_SLACK_MARGIN      = 50
+export SETUP_SLACK_MARGIN     = 50
+
+# Reports
+export POST_FINAL_REPORT_TCL  = $(DESIGN_DIR)/corner_slack.tcl
+
+export NUM_CORES             ?= 2

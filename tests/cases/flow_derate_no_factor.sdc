@@ -1,0 +1,2 @@
+current_design achtileclock_logic
+set_timing_derate -early
