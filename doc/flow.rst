@@ -41,7 +41,7 @@ CORE_MARGIN             2                                   um between core and 
 HOLD_SLACK_MARGIN       50                                  ps, see below
 SETUP_SLACK_MARGIN      50                                  ps, see below
 POST_FINAL_REPORT_TCL   flow/corner_slack.tcl               Worst slack of each corner after routing
-NUM_CORES               2                                   Threads for OpenROAD
+NUM_CORES               nproc                               Threads for OpenROAD, see section 7
 ======================  ==================================  ============================================
 
 The flow repairs setup and hold to 50 ps rather than to zero, because the
@@ -207,7 +207,37 @@ route_violations         0           at most 0    met
 Without the derate every slack still holds, so only the derate row catches
 this slip. The run took 912 s of flow wall time and 1401 CPU s.
 
-7. Not run
+7. Run time
+===========
+
+Detailed routing takes most of the flow's CPU time, and the same routed
+figures come out at every thread count. The architecture's verification
+budget for the flow bench is 10 CPU minutes. The runs below tried to bring
+the bench towards it. Each ran ``flow/run.sh`` with the variables shown, at
+tree ddd07f1 with the flow files of 2d1c306, four at a time on the 8-core
+machine except the last.
+
+=========================================  ========  =========  ========  ==========================
+Variables                                  Wall s    CPU s      Route s   Routed figures
+=========================================  ========  =========  ========  ==========================
+as committed at 2d1c306 (2 threads)        829       1308       490       as in section 5
+CORE_UTILIZATION = 25                      1007      1669       687       slack within 6 ps, 0 DRVs
+CORE_UTILIZATION = 30,                     837       1348       500       slack within 6 ps, 0 DRVs
+ROUTING_LAYER_ADJUSTMENT = 0.7
+NUM_CORES = 4                              654       1398       348       identical
+NUM_CORES = 8, alone on the machine        515       1388       239       identical
+=========================================  ========  =========  ========  ==========================
+
+A lower utilisation or a wider spread of the global routes leaves the
+detailed router 457 and 576 violations after its first pass, against 501 at
+40 %, and costs as much CPU or more. The other 18 steps of the flow take
+about 4 to 5 CPU minutes together, and even those with nothing to do for
+this block (macro placement, for example) take about 8 s each. The bench
+therefore needs about 23 CPU minutes with the stock flow, over its
+10-minute budget, and the flow now takes a thread a core, which brings its
+wall time to 8.6 minutes on an idle machine.
+
+8. Not run
 ==========
 
 The flow's ``make lvs`` fails as installed, so the routed logic has no LVS

@@ -31,4 +31,9 @@ export SETUP_SLACK_MARGIN     = 50
 # Reports
 export POST_FINAL_REPORT_TCL  = $(DESIGN_DIR)/corner_slack.tcl
 
-export NUM_CORES             ?= 2
+# Threads
+# Detailed routing is most of the run. It runs with a thread a core, because
+# the flow fault is the last long job of a sign-off run, when the other
+# benches have left their cores idle. The figures are the same at 2, 4 and 8
+# threads.
+export NUM_CORES             ?= $(shell nproc)
