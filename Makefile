@@ -14,15 +14,21 @@ all: build test
 # ---------------------------------------------------------------------------
 # Set-up
 # ---------------------------------------------------------------------------
-# ngspice with OSDI, Icarus, Verilator, Yosys, the ASAP7 kit and signoff come
-# with the machine. The rest is installed here.
+# ngspice with OSDI, Icarus, Verilator, Yosys, OpenROAD with its flow
+# scripts, KLayout, the ASAP7 kit and signoff come with the machine. The
+# rest is installed here. The model needs Verilator 5.046 or later, since an
+# older one stops on its parameter files.
+FLOW_HOME ?= /opt/orfs/flow
+
 setup:
 	if command -v apt-get >/dev/null; then apt-get update -qq && \
 	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make rsync >/dev/null; fi
 	python3 -m pip install -q -r requirements.txt
-	for tool in ngspice iverilog yosys verilator signoff; do \
+	for tool in ngspice iverilog yosys verilator openroad klayout cc signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	test -f /opt/pdk/asap7/models/osdi/bsimcmg.osdi || { echo "missing ASAP7 OSDI model" >&2; exit 1; }
+	test -f $(FLOW_HOME)/platforms/asap7/config.mk || { echo "missing ORFS asap7 platform under $(FLOW_HOME)" >&2; exit 1; }
+	verilator --version | awk '{ split($$2, v, "."); if (v[1] * 1000 + v[2] < 5046) { print "Verilator " $$2 " is older than 5.046" > "/dev/stderr"; exit 1 } }'
 
 # ---------------------------------------------------------------------------
 # Build

@@ -459,9 +459,13 @@ off balance). A run that stops anyway is repeated at 20 ps, then at 5 ps.
 The phase bench stopped with "timestep too small" on ibias whenever it took
 steps over about 10 ps while the PFD resets, which lasts up to 130 ps after
 the later edge at slow. The bench now places breakpoints 5 ps apart for
-200 ps after every rising edge and 60 ps after every falling edge, and steps
-at up to 50 ps elsewhere. A run that stops anyway is rerun at 5 ps
-throughout, which no recorded run needed.
+60 ps after the earlier rising edge, 150 ps after the later one and 30 ps
+after every falling edge, and steps at up to 100 ps elsewhere. A run that
+stops anyway is rerun at 5 ps throughout, which no recorded run needed. A
+seed started with uic from the nominal operating point stopped at 81 ps at
+the 100 ps bound while its mismatched bias settled, so seeds solve their
+own operating point, and a run that falls back to uic is paced over its
+first 200 ps (static phase CPU record, sections 2 and 3).
 
 6.3 Mismatch seeds without an operating point
 ---------------------------------------------
@@ -492,3 +496,33 @@ the filter's 35 kHz pole that noise reaches pbias in full and every band DAC
 unit copies it into iband. A lower resistance with a proportionally larger
 capacitor would cut it at the cost of area. The jitter row is met with about
 half its limit spare, so the filter is unchanged.
+
+7. Logic layout flow
+====================
+
+7.1 pfd_rst launched on the falling edge
+----------------------------------------
+
+The first constraints gave pfd_rst the 2000 ps output budget of the other
+analog controls. pfd_rst follows div_rst half a cycle later, so it is
+launched on the falling edge of clk, and the budget left it no time (setup
+slack -295 ps at slow and -139 ps at fast). pfd_rst now has its own
+1000 ps output delay, so it settles 1000 ps before the next rising edge of
+ref (flow record, section 3.3).
+
+7.2 APB read path
+-----------------
+
+The read path from paddr to prdata is combinational. With 40 % of the
+period given to the bus on each side it had 800 ps and ended with 90 ps of
+setup slack at slow. The bus now has 30 % on each side, which leaves the
+path 1600 ps and 697 ps of slack at slow.
+
+7.3 Flow run time
+-----------------
+
+Detailed routing of the 1771-cell logic takes 13 to 14 CPU minutes at 25,
+30 and 40 % utilisation, so the flow bench needs about 23 CPU minutes
+against the architecture's 10. The flow now runs a thread a core, since its
+fault is the last long job of a sign-off run, and its routed figures are the
+same at every thread count (flow record, section 7).
