@@ -234,8 +234,14 @@ start in the steps below.
    LOCKED. lock is asserted and the band is stored in BAND_TABLE as valid.
 
 A cold start took at most 2.96 us in the model over the 13 settings at the
-three corners (section 5.2). The firmware's sequence and the driver that drives the
-registers are described in the bring-up record (doc/bringup.rst).
+three corners (section 5.2). The C bring-up driver in sw/ initialises the
+registers, programs the pump table, locks at a setting within a poll
+budget, changes setting and handles calibration failure and loss of lock
+with one retry from band 16. Its sequences and error codes are described in
+the bring-up driver record (doc/bringup.rst), whose harness drives the
+registers through DPI in Verilator against the model at typical
+parameters. There, a cold start from reset reached lock in 0.540 to
+2.344 us over the 13 settings (bring-up driver record, section 5.1).
 
 4.2 Setting changes
 -------------------
@@ -248,7 +254,10 @@ directly, with no preset and no divider restart, and n and code change at
 the edge of the write. A warm write suits firmware that retunes at a known
 lock point. In the logic bench a warm write from N = 14 to 15 at band 10
 settled in 0.44 us (model, typical parameters). A write with warm set and no
-valid code acts as a cold start.
+valid code acts as a cold start. Through the bring-up driver, cold relocks
+between N = 24, 12 and 18 showed lock 0.540 us after the write and warm
+ones 0.276 us after it, read by polling STATUS every 8 reference cycles
+(bring-up driver record, section 5.2).
 
 4.3 Loss of lock
 ----------------
@@ -590,7 +599,8 @@ divides by N for each N from 12 to 24. The model, spur and phase benches
 stopped at crossings below 0 C until each was mended in the bench, and each
 mended case is kept as a row of section 5.7. The preset-release bench was
 mended at the same crossings, but it is not a sign-off bench, so its two
-cases are rerun only by ``make crossings`` and stand in section 10.
+cases are rerun only by ``make crossings`` and listed in the crossings
+record, section 9.
 
 9. Plots
 ========
@@ -623,8 +633,9 @@ have not changed between the runs that made them and tree 756c70a.
 .. figure:: routed_logic.png
    :alt: Routed layout of the band selection logic
 
-   Routed layout of achtileclock_logic from the OpenROAD flow run named in
-   the plot's title.
+   Routed layout of achtileclock_logic from the flow bench run in
+   ``build/flow-bench`` (tree ddd07f1), drawn from its final GDS, which gave
+   the figures of section 5.6 again.
 
 10. Open rows
 =============

@@ -526,3 +526,12 @@ Detailed routing of the 1771-cell logic takes 13 to 14 CPU minutes at 25,
 against the architecture's 10. The flow now runs a thread a core, since its
 fault is the last long job of a sign-off run, and its routed figures are the
 same at every thread count (flow record, section 7).
+
+7.4 Flow on one thread under the sign-off
+-----------------------------------------
+
+The first CI run with the flow bench (tree dfe2fa6) stopped it at its
+25-minute time-out. signoff sets OMP_NUM_THREADS to 1 for a bench, nproc
+follows it, and detailed routing ran on one thread for 13.6 minutes beside
+the loop benches. The thread count is now taken from nproc without
+OMP_NUM_THREADS, and the bench's time-out is 45 minutes.

@@ -35,5 +35,6 @@ export POST_FINAL_REPORT_TCL  = $(DESIGN_DIR)/corner_slack.tcl
 # Detailed routing is most of the run. It runs with a thread a core, because
 # the flow fault is the last long job of a sign-off run, when the other
 # benches have left their cores idle. The figures are the same at 2, 4 and 8
-# threads.
-export NUM_CORES             ?= $(shell nproc)
+# threads. signoff sets OMP_NUM_THREADS to 1 for a bench, which nproc would
+# follow, so the count is taken without it.
+export NUM_CORES             ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)

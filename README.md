@@ -12,23 +12,35 @@ settings keeps the band code that it found, so a later visit presets it and
 only the fine loop settles.
 
 ```
-  ref ──►┌─────┐ up/dn ┌──────┐ vctrl ┌─────────────┐        ┌──────────┐ clk_out
-         │ pfd ├──────►│ pump ├───┬──►│ ring (3 st.)├───┬───►│out_buffer├──────►
-  fb ───►└──▲──┘       └──▲───┘   │   └──────▲──────┘   │    └──────────┘
-   ▲     rst│         code│   ┌───┴────────┐ │iband     │
-   │        │             │   │loop_filter │ │     ┌────┴──────┐
-   │        │             │   │ + preset   │ │     │ divider   │◄─ n, rst
-   └────────┼─────────────┼───┤            │ │     │ 4 x div23 │
-            │             │   └───┬────────┘ │     └────┬──────┘
-            │             │    vc1│     ┌────┴───┐      │ fb
-   ibias ──►│ bias ───────┼──────►│     │band_dac│◄── band[4:0]
-            │             │  ┌────▼──────┐└────────┘
-            │             │  │window_comp│ above, below (latched on ref fall)
-            │       ┌─────┴──┴───────────┴───────────────────────┐
-   APB (ref clock) ─┤ logic: sequencer, debounce, band counter,  │── lock, status
-                    │ lock detector, band and pump tables         │
-                    └─────────────────────────────────────────────┘
+             ┌─────┐ up, dn ┌──────┐  vctrl   ┌──────────┐   clk   ┌────────────┐
+ref ──┬─────►│ pfd ├───────►│ pump ├────┬────►│ ring     ├────┬───►│ out_buffer ├──► clk_out
+      │  fb ►│     │        │      │    │     │ 3 stages │    │    └────────────┘
+      │      └──▲──┘        └──▲───┘    │     └────▲─────┘    │
+      │  pfd_rst┘  code, nbias ┘   ┌────┴────┐     │ iband    │    ┌────────────┐
+      │                            │ loop    │ ┌───┴──────┐   └───►│ divider    ├──► fb
+      │                 preset ───►│ filter  │ │ band_dac │        │ 4 x div23  │
+      │                            └────┬────┘ └───▲──────┘        └─────▲──────┘
+      │                                 │ vc1      │ band, pbias         │ n, div_rst
+      │                          ┌──────▼──────┐
+      └─────────────────────────►│ window_comp ├──► above, below
+                                 └─────────────┘
+
+ibias ──► bias ──► nbias to pump, pbias to band_dac
+
+        ┌────────────────────────────────────────────────────────┐
+rst_n ─►│ achtileclock_logic, clocked by ref                     ├─► band, code, n
+APB ───►│                                                        ├─► pfd_rst, div_rst, preset
+above ─►│ sequencer, debounce and band counter, lock detector,   ├─► lock
+below ─►│ APB registers with the band and pump tables            │
+fb ────►│                                                        │
+        └────────────────────────────────────────────────────────┘
 ```
+
+The datasheet, `doc/datasheet.rst`, states the IP for its users: ports,
+registers, operation, every row of the specification with its figure at
+each corner and the run that made it, the margins with doubled wire load,
+jitter by source, the plots and the rows still open. This page gives the
+results of the last CI run and how to run the work.
 
 ## 1. Results
 
@@ -158,7 +170,7 @@ passes the tests, and the second runs the main job, the closed loop at the
 typical corner.
 
 ```
-make setup test       # packages, logic build, tests, divider check, preset-release bench
+make setup test       # packages, logic build, tests, divider check, preset-release bench, bring-up cases
 make setup loop       # the loop bench at typical (CORNER=slow or CORNER=fast for the others)
 ```
 
@@ -173,12 +185,15 @@ Further design runs, outside CI, are listed below.
 | loop_negative_step | the loop bench from a -100 ps phase step |
 | crossings | the shortest block benches at the four corner crossings |
 | wire_load | every bench at every corner with every wire load doubled, and its table |
+| flow | the logic through the stock OpenROAD flow into `build/flow` |
+| bringup | the C bring-up driver and its cases on the model in Verilator (also in `make test`) |
 
-`bash .ci/run` does what CI does: set-up, build, `make test`, the pending
-list and `signoff run signoff/achtileclock.toml`.
+`bash .ci/run` does what CI does: set-up, build, `make test` beside
+`signoff run signoff/achtileclock.toml`, and the pending list.
 
 The project needs `signoff`, the sign-off command of this workplace, besides
-ngspice 45 with OSDI, Icarus Verilog, Verilator, Yosys with read_slang and
+ngspice 45 with OSDI, Icarus Verilog, Verilator 5.046, Yosys with read_slang,
+OpenROAD with its flow scripts (ORFS) under `/opt/orfs/flow`, KLayout and
 the ASAP7 kit under `PDK_ROOT`, which come with the machine. `signoff run`
 runs every bench at the typical, slow and fast corners and holds each figure
 to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
@@ -187,11 +202,13 @@ OPEN means that everything that failed stands in `signoff/pending`.
 The lock transient of the typical loop bench, with the model beside both
 runs, is in `doc/lock_transient.png`, the tuning curves at the three
 corners in `doc/tuning_curves.png` and the estimated phase noise by source
-at slow in `doc/phase_noise.png`. Each plot names the run that made it.
+at slow in `doc/phase_noise.png`, and the routed logic in
+`doc/routed_logic.png`. Each plot names the run that made it.
 The records in doc/ hold the divider check, the preset release by setting,
 the loop bench at other settings and steps, the band plan under mismatch,
-every block's shortest bench at the crossings and every margin at the
-doubled wire load.
+every block's shortest bench at the crossings, every margin at the
+doubled wire load, the logic's flow, the bring-up driver and the phase
+bench's CPU time.
 
 ## 3. Layout of the tree
 
@@ -201,10 +218,12 @@ The table below lists where each view lives.
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the parents divider and achtileclock |
 | rtl/ | synthesisable SystemVerilog of the band-selection logic |
+| flow/ | the logic's OpenROAD flow settings, constraints and run script |
+| sw/ | C bring-up driver, and its harness on the model through DPI |
 | benches/ | command benches of the sign-off and the preset-release bench |
 | measure/ | measurement code of the benches |
 | model/ | real-number SystemVerilog model, its parameter files, harness and loop equations |
 | model/spice/ | behavioural ring and divider for fitted runs |
 | tests/ | measurement tests, the logic testbench and their inputs |
-| doc/ | design review, register map and design notes |
+| doc/ | datasheet, design review, register map, design notes, records and plots |
 | signoff/ | sign-off configuration, locked limits and the pending list |
