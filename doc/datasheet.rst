@@ -294,9 +294,11 @@ reference cycles after the write, and with all bands too fast (scale
 5. Electrical characteristics
 =============================
 
-The figures in this section come from one CI run at tree 756c70a
+The figures in this section come from one CI run at tree 79955b9
 (``bash .ci/run`` on a fresh clone with HOME empty), whose run folders are
-``build/signoff/achtileclock/spec/BENCH/CORNER``. Each limit is the
+``build/signoff/achtileclock/spec/BENCH/CORNER`` and whose last line was
+SIGNOFF PASS. Every analog figure there was the same as in the earlier CI
+run at tree 756c70a. Each limit is the
 specification's. No analog block is drawn on ASAP7, so no figure comes from
 an extracted layout. The source column gives the bench and whether the
 figure comes from the schematic, from the model or is an estimate. A corner
@@ -407,19 +409,26 @@ logic_reset     at most 0    0        Icarus reset test, unknown outputs
 --------------
 
 The flow rows judge the logic through the kit's stock OpenROAD flow, which
-times its own slow and fast corners in one run. The flow bench has no figure
-yet, so each row stands open, as listed below.
+times its own slow and fast Liberty corners (SS at 0.63 V and 100 C, FF at
+0.77 V and 0 C) in one run. The slacks are the flow's own timing of the
+routed layout on parasitics extracted from it, and the derate is read from
+the final constraints that the flow writes. The rows are listed below. No
+LVS figure is given, because the flow's ``make lvs`` fails as installed
+(achtileclock logic layout flow, section 8).
 
-=================  ===========  ======  ==========================================
-Row                Limit        Figure  Quantity
-=================  ===========  ======  ==========================================
-flow_derate (%)    at least 5   open    Derate applied in the timing
-flow_setup_slow    at least 0   open    Setup slack at slow (ns)
-flow_hold_slow     at least 0   open    Hold slack at slow (ns)
-flow_setup_fast    at least 0   open    Setup slack at fast (ns)
-flow_hold_fast     at least 0   open    Hold slack at fast (ns)
-flow_route         at most 0    open    Detailed-route violations
-=================  ===========  ======  ==========================================
+=================  ===========  =======  ==========================================
+Row                Limit        Figure   Quantity
+=================  ===========  =======  ==========================================
+flow_derate        at least 5   5        Derate applied early and late (%)
+flow_setup_slow    at least 0   0.697    Worst setup slack at slow (ns)
+flow_hold_slow     at least 0   0.105    Worst hold slack at slow (ns)
+flow_setup_fast    at least 0   0.859    Worst setup slack at fast (ns)
+flow_hold_fast     at least 0   0.045    Worst hold slack at fast (ns)
+flow_route         at most 0    0        Detailed-route violations
+=================  ===========  =======  ==========================================
+
+The routed logic holds 2325 instances without fill, 254.3 um2 of cells in a
+555.6 um2 core.
 
 5.7 Rows at crossings
 ---------------------
@@ -606,7 +615,7 @@ record, section 9.
 ========
 
 The first three plots are drawn from schematic runs. The circuits in spice/
-have not changed between the runs that made them and tree 756c70a.
+have not changed between the runs that made them and tree 79955b9.
 
 .. figure:: tuning_curves.png
    :alt: Tuning curves of the 32 bands at slow, typical and fast
@@ -640,41 +649,26 @@ have not changed between the runs that made them and tree 756c70a.
 10. Open rows
 =============
 
-The rows and parts of the specification that are not yet met or built stand
-in signoff/pending, which CI prints. They are listed below as the file
-stands now.
+Every row of the specification is met and every part is built. The list of
+open items that CI prints (signoff/pending) holds four budgets of the
+project's own, each missed in the CI run at 79955b9 and each with its
+records, as listed below.
 
-========================  ===================================================
-Row                       Reason
-========================  ===================================================
-flow_derate               The OpenROAD flow of the logic is not built yet.
-flow_setup_slow           The OpenROAD flow of the logic is not built yet.
-flow_hold_slow            The OpenROAD flow of the logic is not built yet.
-flow_setup_fast           The OpenROAD flow of the logic is not built yet.
-flow_hold_fast            The OpenROAD flow of the logic is not built yet.
-flow_route                The OpenROAD flow of the logic is not built yet.
-preset_crossings          The preset-release bench was mended at slow_cold
-                          and fast_passives after three tries on "timestep
-                          too small". It is not a sign-off bench, so those
-                          crossings are rerun only by ``make crossings``,
-                          outside CI.
-phase_cpu                 The phase bench cost 506 to 527 CPU s a corner in
-                          the CI run at 756c70a against a budget of 480
-                          (522 to 542 s, and 658 s at slow and -40 C, at
-                          9310904). Its 32 seeds run one transient each over
-                          five reference cycles.
-ci_wall                   CI took 35.8 minutes of wall time and 190 CPU
-                          minutes on 8 cores at 756c70a (40.9 minutes at
-                          9310904 with other runs on the machine), against
-                          the 30-minute aim.
-faults                    Three of the four fault entries are built (the
-                          logic's debounce, the pump bank weight and the
-                          pump's up source). The layout-step fault of the
-                          logic's flow is not.
-flow                      The logic through the kit's stock OpenROAD flow by
-                          one script, with slack at slow and fast under a
-                          5 % derate.
-bringup                   C bring-up code that drives the registers through
-                          DPI in Verilator against the model.
-datasheet                 The datasheet.
-========================  ===================================================
+==========  ==================================================================
+Item        Reason
+==========  ==================================================================
+ci_wall     CI took 45.6 minutes and 290 CPU minutes on 8 cores with the flow
+            bench and its fault, against the 30-minute aim. The benches and
+            faults need 240 to 290 CPU minutes, which is 30 to 36 minutes even
+            with every core busy throughout.
+flow_cpu    The flow bench needs 1308 to 1669 CPU s against 10 CPU minutes.
+            Detailed routing takes 13 to 14 CPU minutes at any utilisation
+            and thread count tried (achtileclock logic layout flow,
+            section 7).
+loop_cpu    The loop bench cost 1543 to 1823 CPU s against 1500 with the
+            flow's threads beside it, and 1044 to 1218 s in the CI run at
+            756c70a without the flow.
+phase_cpu   The phase bench cost 445 to 474 CPU s at the three corners,
+            within 480, and 580 s at slow and -40 C (achtileclock static
+            phase bench CPU cost, section 3).
+==========  ==================================================================

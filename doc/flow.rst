@@ -170,8 +170,11 @@ Wall time of the flow      829 s
 CPU time of the bench      1308 s
 =========================  ==============  ===========
 
-An earlier run of the same flow files (tree 2bb13df-dirty, folder
-``/tmp/flowrun``) gave the same six figures in 722 s of flow wall time and
+The CI run at tree 79955b9 (``bash .ci/run`` on a fresh clone, folder
+``build/signoff/achtileclock/spec/flow/typical``) gave the same six figures
+in 969 s of flow wall time and 1500 CPU s, with the flow on 8 threads beside
+the loop benches. An earlier run of the same flow files (tree 2bb13df-dirty,
+folder ``/tmp/flowrun``) gave the same six figures in 722 s of flow wall time and
 1146 CPU s. Detailed routing takes 420 to 490 s of the total. The bench is
 over the architecture's 10-minute budget for it, and its configured limit is
 25 minutes. The least margin is the fast corner's hold slack, which ends about
@@ -205,7 +208,9 @@ route_violations         0           at most 0    met
 =======================  ==========  ===========  ==========
 
 Without the derate every slack still holds, so only the derate row catches
-this slip. The run took 912 s of flow wall time and 1401 CPU s.
+this slip. The run took 912 s of flow wall time and 1401 CPU s. In the CI
+run at 79955b9 the fault gave the same figures in 737 s of flow wall time
+and 1521 CPU s, and the sign-off reported it as caught by flow_derate.
 
 7. Run time
 ===========
@@ -226,6 +231,7 @@ CORE_UTILIZATION = 30,                     837       1348       500       slack 
 ROUTING_LAYER_ADJUSTMENT = 0.7
 NUM_CORES = 4                              654       1398       348       identical
 NUM_CORES = 8, alone on the machine        515       1388       239       identical
+NUM_CORES = 8, in CI at 79955b9            969       1500       325       identical
 =========================================  ========  =========  ========  ==========================
 
 A lower utilisation or a wider spread of the global routes leaves the

@@ -93,6 +93,13 @@ by 31 % at typical, 32 % at slow, 30 % at fast and 28 % at slow and -40 C. The C
 with the load on the machine. At slow and -40 C it was 1.6 ms in the CI run
 and 2.3 ms in attempt 3, so that corner's cpu_s did not fall.
 
+In the CI run at 79955b9, which holds attempt 3, the bench cost 444.6,
+453.1 and 473.7 CPU s at typical, slow and fast, and 579.6 s at slow and
+-40 C, with the flow bench's threads and make test beside it (run folders
+under /tmp/ci5/build/signoff/achtileclock/spec/phase). The three corners
+meet the budget there, and slow and -40 C misses it by 100 s. Its figures
+were those of attempt 3.
+
 The figures of attempts 1 and 3 are compared below. No seed moved by more
 than 0.002 ps at any corner.
 

@@ -46,7 +46,8 @@ results of the last CI run and how to run the work.
 
 The table below gives every figure that the sign-off judges, at each corner,
 from one CI run (`bash .ci/run` on a fresh clone with HOME empty, tree
-756c70a, run folders under `build/signoff/achtileclock/spec/BENCH/CORNER`).
+79955b9, run folders under `build/signoff/achtileclock/spec/BENCH/CORNER`).
+Its last line was SIGNOFF PASS.
 Every transistor figure comes from the schematic, since nothing analog is
 drawn on ASAP7. The vco rows come from transistor runs of the oscillator
 chain, and the loop-dynamics rows from the real-number model fitted at the
@@ -57,6 +58,8 @@ model's band table), and whose transistor run holds the whole IP and the
 logic for ten reference cycles after the divider's release. The spur and
 phase rows come from transistor runs of the PFD, pump, filter and bias, and
 the jitter row is an estimate from simulated sensitivities and device noise.
+The flow rows come from the logic's routed layout, timed by the flow on
+parasitics extracted from it.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
@@ -81,10 +84,17 @@ the jitter row is an estimate from simulated sensitivities and device noise.
 | logic_passed | at least 6 | 13 | - | - | logic bench (model, typical) |
 | logic_failed | 0 | 0 | - | - | logic bench |
 | logic_reset | 0 | 0 | - | - | Icarus reset test |
+| flow_derate (%) | at least 5 | 5 | - | - | flow bench, final SDC |
+| flow_setup (ns) | at least 0 | - | 0.697 | 0.859 | flow bench, routed layout |
+| flow_hold (ns) | at least 0 | - | 0.105 | 0.045 | flow bench, routed layout |
+| flow_route | 0 | 0 | - | - | flow bench, detailed route |
 
 The lock_typical rows are the lock rows held at typical alone, with the same
-figures. The flow rows are not built yet and stand in the pending list. Four
-rows of the project's own configuration hold benches at crossings where they
+figures. The flow rows are judged once, since the flow times its own slow
+and fast Liberty corners (SS at 0.63 V and 100 C, FF at 0.77 V and 0 C) in
+one run with a 5 % derate. No LVS is claimed for the routed logic, because
+the flow's `make lvs` fails as installed (flow record). Four rows of the
+project's own configuration hold benches at crossings where they
 once stopped (crossings record, section 9). They gave 4.46 MHz for
 bandwidth_low and -107.8 dBc and 25.1 ps for the spur and static phase at
 slow and -40 C, and 2.65 us of cold start at fast with the passives 20 %
@@ -137,17 +147,28 @@ At fast the loop bench's transistor run stopped at the doubled load and
 met every lock row when rerun at a 2.0 ps bound, which the bench now does
 by itself. The doubled-load runs are in `build/wire_load`.
 
-The CI run at 756c70a took 35.8 minutes of wall time and 190 CPU minutes
-on 8 cores, against an aim of 30 minutes, with SIGNOFF OPEN as its last
-line. `make test` took 434 CPU s (5.6 minutes). The loop bench cost 1060,
-1044 and 1218 CPU s (typical, slow, fast), the phase bench 506 to 527 CPU s
-a corner against a budget of 480, the spur bench 90 to 129 CPU s and the
-jitter bench 286 CPU s. An earlier CI run at 9310904 gave the same figures
-for every row, and took 40.9 minutes with other runs beside it on the
-machine, where the fast loop bench cost 1722 CPU s. All three planted faults
-were caught: the logic's single-sample debounce step, a crossed pump bank
-weight (bandwidth_low 1.26 MHz at slow) and a pump up source built of two
-of its six instances (static_phase 150 to 216 ps).
+The CI run at 79955b9 took 45.6 minutes of wall time and 290 CPU minutes
+on 8 cores, against an aim of 30 minutes. The sign-off passed 33 of 33 rows
+in 1981 s and caught 4 of 4 faults in 741 s. `make test` ran beside it and
+took 10.0 minutes. The benches cost more CPU than on a quieter machine, as
+the flow's threads and the tests share the cores: the loop bench 1543, 1553
+and 1823 CPU s (typical, slow, fast) against 1060, 1044 and 1218 s in the
+CI run at 756c70a without the flow, the phase bench 445 to 474 s and 580 s
+at slow and -40 C, and the flow bench 1500 s. These and the CI time stand
+in the pending list. The four planted faults were caught: the logic's
+single-sample debounce step (logic_failed 2), a crossed pump bank weight
+(bandwidth_low 1.26 MHz at slow), a pump up source built of two of its six
+instances (static_phase 150 to 216 ps) and the derate left out of the
+logic's constraints (flow_derate 0 %).
+
+The bring-up driver in sw/ ran in `make test` against the model at typical
+parameters (bring-up driver record). From reset it locked every one of the
+13 settings, at bands 6 to 21, 0.540 to 2.344 us after the write, and it
+relocked between settings in 0.540 us cold and 0.276 us warm. Each error
+path returned its own code: a setting outside 0 to 12, a null pointer, a
+call before initialisation and a bad pump code with no bus access at all, a
+lock timeout, calibration failure after a retry from band 16, and a loss of
+lock that the retry from band 16 either recovered or reported.
 
 The loop bench also ran at N = 12 and 16 and from a -100 ps step at typical
 (`make loop_settings`, `make loop_negative_step`; loop settings record): each
@@ -160,8 +181,11 @@ division by N, for every N from 12 to 24. The band plan over 32 mismatch
 seeds misses at no seed at typical or slow (least fmax 6.972 and 6.240 GHz,
 least overlap 45.4 and 36.7 %).
 
-Every row that is not met yet, every part of the specification not yet
-built and the reason for each stand in `signoff/pending`, which CI prints.
+Every part of the specification is built and every row is met.
+`signoff/pending`, which CI prints, holds four budgets of the project's own
+that are not met, each with its records: the CI time against its 30-minute
+aim, and the CPU time of the flow, loop and phase benches against the
+architecture's budgets.
 
 ## 2. Set-up and use
 
