@@ -44,6 +44,10 @@ POST_FINAL_REPORT_TCL   flow/corner_slack.tcl               Worst slack of each 
 NUM_CORES               nproc                               Threads for OpenROAD, see section 7
 ======================  ==================================  ============================================
 
+The platform sets BC_TEMPERATURE to 25C, but no flow script reads it. The
+FF Liberty files are characterised at 0 C, which is the fast corner's
+temperature, and the SS files at 100 C.
+
 The flow repairs setup and hold to 50 ps rather than to zero, because the
 flow's own timing of a routed block can differ from an independent timing
 of the same layout by some tens of ps. The stock final report gives the worst

@@ -103,6 +103,10 @@ band        12:8     RO      16     Band code on the band DAC
 state       18:16    RO      0      Sequencer state, encoded as in table 3.1
 ==========  =======  ======  =====  ==========================================
 
+cal_fail follows every limit of section 3.2, not only a failed band search.
+A loop whose fb count never matches in SETTLE, for example with fb lost,
+also raises it after 1024 cycles.
+
 2.3 BAND_TABLE
 --------------
 
