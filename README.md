@@ -187,6 +187,12 @@ that are not met, each with its records: the CI time against its 30-minute
 aim, and the CPU time of the flow, loop and phase benches against the
 architecture's budgets.
 
+`signoff run signoff/achtileclock.toml --release` was run once, in this
+checkout at tree 79955b9, beside the shared lock. It ended SIGNOFF PASS, with
+the lock, spec (33 of 33) and faults (4 of 4) checks passed, in 46 minutes,
+so nothing of the sign-off stands in the way of a release. The four pending
+budgets are not checks of the sign-off.
+
 ## 2. Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind. The first
