@@ -4,7 +4,6 @@
 # ---------------------------------------------------------------------------
 import json
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -21,11 +20,6 @@ RUN_SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN     = "achtileclock_logic"
 PLATFORM   = "asap7"
 VARIANT    = "base"
-
-
-def cpu_seconds():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def stage_folder(work, kind):
@@ -63,7 +57,7 @@ def main(arguments):
     print(f"flow wall time {time.monotonic() - start:.0f} s, log {folder / 'flow.log'}")
     if status != 0:
         print(f"flow failed with exit status {status}, see {folder / 'flow.log'}")
-        print(f"cpu_s = {cpu_seconds():.1f}")
+        print(f"cpu_s = {spicerun.cpu_seconds():.1f}")
         return 1
 
     # Figures
@@ -91,7 +85,7 @@ def main(arguments):
     except (MeasureError, OSError, KeyError, ValueError) as error:
         print(f"design note could not be read: {error}")
 
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spicerun.cpu_seconds():.1f}")
     return 1 if failed else 0
 
 

@@ -13,7 +13,6 @@ other sources, and the loop measured at this corner shapes each of them.
 The noiseless transient's own jitter is never used.
 """
 import math
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -97,15 +96,6 @@ PUMP_GROUPS     = {
 
 class BenchError(RuntimeError):
     pass
-
-
-def _cpu():
-    """CPU seconds of this process and of the simulators it has waited for."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def noise_run(folder, name, text):
@@ -583,7 +573,7 @@ def main():
     folder = spicerun.prepare(Path(corner["dir"]).resolve())
     describe = spicerun.write_describe(folder)
     print("jitter: an estimate from simulated sensitivities and .noise, not a noise simulation")
-    start = _cpu()
+    start = spicerun.cpu_seconds()
 
     lock = lock_band(corner, folder / "lock_band", n=N)
     pbias = vco.bias_points(corner, folder / "bias", corner["netlist"], [lock["band"]], vco.RING_SUPPLY)[lock["band"]]
@@ -640,7 +630,7 @@ def main():
     print(f"cpu_lock_band_s = {lock['cpu_s']:.1f}")
     print(f"cpu_oscillator_s = {sum(oscillator_cpu):.1f}")
     print(f"cpu_reference_s = {sum(reference_cpu):.1f}")
-    print(f"cpu_s = {_cpu() - start:.1f}")
+    print(f"cpu_s = {spicerun.cpu_seconds() - start:.1f}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 # lock_band.py  lock band, voltage and KVCO at one setting
 # ---------------------------------------------------------------------------
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -33,11 +32,6 @@ CELLS     = ["bias", "band_dac", "ring", "out_buffer", "window_comp",
 
 class LockBandError(RuntimeError):
     pass
-
-
-def _cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # ---------------------------------------------------------------------------
@@ -168,7 +162,7 @@ def lock_band(corner, folder, n=24, spent=None):
     spicerun.write_describe(folder)
     target = n * F_REF
     points = list(window_points(corner["vdd"]))
-    before = _cpu()
+    before = spicerun.child_cpu_seconds()
 
     # window thresholds as the comparator trips
     vl, vmid, vh = blockfits.comparator_trips(corner, folder / "window")
@@ -186,7 +180,7 @@ def lock_band(corner, folder, n=24, spent=None):
 
     measured = search(rows_of, guess, target, points, vmid)
 
-    seconds = _cpu() - before
+    seconds = spicerun.child_cpu_seconds() - before
     if spent is not None:
         spent.append(seconds)
     print(f"window {vl * 1e3:.2f} / {vmid * 1e3:.2f} / {vh * 1e3:.2f} mV, first estimate band {guess}, "

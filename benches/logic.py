@@ -4,7 +4,6 @@
 # ---------------------------------------------------------------------------
 import math
 import os
-import resource
 import subprocess
 import sys
 import traceback
@@ -471,11 +470,6 @@ def reset_test(folder):
     return int(found[0])
 
 
-def cpu_seconds():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR") or (arguments[0] if arguments else ROOT / "build" / "logic"))
     folder = folder.resolve()
@@ -516,7 +510,7 @@ def main(arguments):
     except Exception as error:
         print(f"reset test failed to run: {error}")
         status = 1
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spicerun.cpu_seconds():.1f}")
     return status
 
 

@@ -5,7 +5,6 @@
 import concurrent.futures
 import multiprocessing
 import random
-import resource
 import sys
 from pathlib import Path
 
@@ -83,11 +82,6 @@ def relock_sequence(seed=RELOCK_SEED, last=SETTINGS - 1):
 # ---------------------------------------------------------------------------
 # Block fits, each in its own process
 # ---------------------------------------------------------------------------
-def _cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def fit_bands(corner, folder, direction):
     """Bands from the middle band outward until a search cannot pass them."""
     points = window_points(corner["vdd"])
@@ -252,13 +246,13 @@ def model_bench(corner, folder, workers=WORKERS):
     params_path = folder / "achtileclock.params"
     parameter_files.write(params_path, values, params_comment(corner, folder, measured))
 
-    before = _cpu()
+    before = spicerun.child_cpu_seconds()
     binary = model_binary(folder / "build")
-    cpu["build"] = _cpu() - before
+    cpu["build"] = spicerun.child_cpu_seconds() - before
 
-    before = _cpu()
+    before = spicerun.child_cpu_seconds()
     trace, _ = run_model(binary, params_path, folder, "lock", lock_commands())
-    cpu["model"] = _cpu() - before
+    cpu["model"] = spicerun.child_cpu_seconds() - before
     cold, relock = lock_times(trace, measured)
     rows = loop_rows(values, cold, measured)
 

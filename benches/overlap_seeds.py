@@ -76,7 +76,7 @@ def run_corner(name, output, seeds, jobs):
     folder = spicerun.prepare(Path(output) / name)
     corner = vco.own_corner(name, folder)
     spicerun.write_describe(folder)
-    before = vco.child_cpu_seconds()
+    before = spicerun.child_cpu_seconds()
 
     def one(seed):
         try:
@@ -90,7 +90,7 @@ def run_corner(name, output, seeds, jobs):
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(one, seeds))
-    cpu = vco.child_cpu_seconds() - before
+    cpu = spicerun.child_cpu_seconds() - before
 
     lines = [f"# corner {name}", f"# run {folder}", f"# describe {spicerun.write_describe(folder)}",
              "seed  fmin_ghz  fmax_ghz  overlap_pct  pair  step_ratio  pair  misses"]

@@ -52,6 +52,12 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def cpu_seconds():
+    """CPU seconds of this process and of the children it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + child_cpu_seconds()
+
+
 def run(folder, deck_name, text, end_marker="SIMULATION DONE"):
     """Run one batch deck; its control block must echo end_marker last."""
     folder = prepare(folder)

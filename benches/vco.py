@@ -3,7 +3,6 @@
 # vco.py  oscillator band table on transistors
 # ---------------------------------------------------------------------------
 import os
-import resource
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -413,11 +412,6 @@ def sweep(corner, folder, points, pbias, netlist, seed=None):
     return measure.plateau_frequencies(table["time"], table[OUTPUT], corner["vdd"] / 2, windows)
 
 
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def band_table(corner, folder, vctrl_points, bands=BANDS, seed=None, spent=None, workers=WORKERS):
     """Frequencies in Hz, one list a band, at the given vctrl points (V).
 
@@ -427,7 +421,7 @@ def band_table(corner, folder, vctrl_points, bands=BANDS, seed=None, spent=None,
     bands = list(bands)
     folder = spicerun.prepare(folder)
     shares = [v / corner["vdd"] for v in vctrl_points]
-    before = child_cpu_seconds()
+    before = spicerun.child_cpu_seconds()
 
     netlist = corner["netlist"]
     if seed is not None:
@@ -445,7 +439,7 @@ def band_table(corner, folder, vctrl_points, bands=BANDS, seed=None, spent=None,
             found = list(pool.map(run, groups))
     finally:
         if spent is not None:
-            spent.append(child_cpu_seconds() - before)
+            spent.append(spicerun.child_cpu_seconds() - before)
 
     table = []
     for group, frequencies in zip(groups, found):

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from benches import spicerun                          # noqa: E402
-from benches.logic import cpu_seconds, interpolate    # noqa: E402
+from benches.logic import interpolate                 # noqa: E402
 from model import harness, params                     # noqa: E402
 
 TYPICAL  = ROOT / "tests" / "cases" / "model_typical.params"
@@ -113,7 +113,7 @@ def main(arguments):
     status = 0
     try:
         binary = build(folder)
-        print(f"build cpu_s = {cpu_seconds():.1f}")
+        print(f"build cpu_s = {spicerun.cpu_seconds():.1f}")
         for suite, params_path in (("typical", TYPICAL), ("cal_fail", calibration_variant(folder))):
             try:
                 run(binary, folder, suite, params_path)
@@ -124,7 +124,7 @@ def main(arguments):
         print(f"bring-up harness could not run: {error}")
         status = 1
 
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spicerun.cpu_seconds():.1f}")
     return status
 
 
