@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, to_number
 from measure.waveform import falling_edges, rising_edges
 
 CODES         = 32
@@ -27,16 +27,6 @@ def _lines(source):
     return [line.split() for line in text]
 
 
-def _number(word, where):
-    try:
-        value = float(word)
-    except ValueError:
-        raise MeasureError(f"{where}: not a number: {word!r}") from None
-    if not np.isfinite(value):
-        raise MeasureError(f"{where}: not finite: {word!r}")
-    return value
-
-
 # ---------------------------------------------------------------------------
 # Pump currents
 # ---------------------------------------------------------------------------
@@ -56,7 +46,7 @@ def read_pump_rows(source):
         key = (words[2], int(words[3]))
         if key in rows:
             raise MeasureError(f"{where}: {words[2]} at level {words[3]} given twice")
-        values = [_number(word, where) for word in words[4:]]
+        values = [to_number(word, where) for word in words[4:]]
         if len(values) != CODES:
             raise MeasureError(f"{where}: {len(values)} currents, not {CODES}")
         rows[key] = values
@@ -182,12 +172,12 @@ def read_trips(source):
         if words[0] == "vmid":
             if len(words) != 2:
                 raise MeasureError(f"{where}: expected 'fit vmid VALUE', got {' '.join(words)!r}")
-            key, values = "vmid", [_number(words[1], where)]
+            key, values = "vmid", [to_number(words[1], where)]
         else:
             if len(words) != 4 or words[1] not in ("above", "below"):
                 raise MeasureError(f"{where}: expected 'fit {words[0]} above|below LOW HIGH', "
                                    f"got {' '.join(words)!r}")
-            key, values = (words[0], words[1]), [_number(word, where) for word in words[2:]]
+            key, values = (words[0], words[1]), [to_number(word, where) for word in words[2:]]
         if key in found:
             raise MeasureError(f"{where}: {key} given twice")
         found[key] = values

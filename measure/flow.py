@@ -1,26 +1,15 @@
 # ---------------------------------------------------------------------------
 # flow.py  figures from the OpenROAD flow's reports
 # ---------------------------------------------------------------------------
-import math
 import re
 
-from measure import MeasureError
+from measure import MeasureError, to_number
 
 CHECKS       = ("setup", "hold")
 NO_PATH      = 1e29
 FLOAT        = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VIOLATIONS   = re.compile(r"\[INFO DRT-0199\]\s+Number of violations\s*=\s*(\S+?)\.?\s*$")
 ROUTE_DONE   = re.compile(r"\[INFO DRT-0198\] Complete detail routing\.")
-
-
-def _number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"{what}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{what}: '{text}' is not finite")
-    return value
 
 
 # ---------------------------------------------------------------------------
@@ -41,7 +30,7 @@ def derate_pct(sdc_text):
         factors = [word for word in words[1:] if not word.startswith("-") and not word.startswith("[")]
         if not factors:
             raise MeasureError(f"SDC line {number} has no derate factor: {line.strip()}")
-        factor = _number(factors[0], f"SDC line {number}")
+        factor = to_number(factors[0], f"SDC line {number}")
         early, late = "-early" in words, "-late" in words
         if not early and not late:
             early = late = True
@@ -67,7 +56,7 @@ def corner_slacks(report_text, corners=("slow", "fast")):
     unit = lines[0].split()
     if len(unit) != 2 or unit[0] != "time_unit_s":
         raise MeasureError(f"corner slack report has no time unit line: {lines[0]}")
-    scale = _number(unit[1], "time unit")
+    scale = to_number(unit[1], "time unit")
     if not 1e-15 <= scale <= 1e-6:
         raise MeasureError(f"time unit of {scale} s is out of range")
     if lines[1].split() != ["corner", "check", "worst_slack"]:
@@ -81,7 +70,7 @@ def corner_slacks(report_text, corners=("slow", "fast")):
         key = (words[0], words[1])
         if key in slacks:
             raise MeasureError(f"corner slack row repeated: {line}")
-        value = _number(words[2], f"{words[0]} {words[1]} slack")
+        value = to_number(words[2], f"{words[0]} {words[1]} slack")
         if abs(value) >= NO_PATH:
             raise MeasureError(f"{words[0]} {words[1]}: no constrained path")
         slacks[key] = value * scale * 1e9
@@ -104,7 +93,7 @@ def route_violations(log_text):
         match = VIOLATIONS.search(line)
         if not match:
             raise MeasureError(f"unparsed violation count: {line.strip()}")
-        value = _number(match.group(1), "violation count")
+        value = to_number(match.group(1), "violation count")
         if value < 0 or value != int(value):
             raise MeasureError(f"violation count {match.group(1)} is not a count")
         counts.append(int(value))
