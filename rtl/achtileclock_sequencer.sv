@@ -10,17 +10,25 @@ module achtileclock_sequencer (
   input  logic       setting_write,
   input  logic       write_warm,
   input  logic       write_enable,
+  input  logic       track,
   input  logic       stored_valid,
-  input  logic [4:0] stored_code,
+  input  logic [4:0] preset_band,
+  input  logic [4:0] preset_up,
+  input  logic [4:0] preset_down,
 
   input  logic       step_up,
   input  logic       step_down,
   input  logic       sample_in,
   input  logic       window_done,
   input  logic       window_match,
+  input  logic       centred,
+  input  logic       track_step,
 
   output logic       history_fill,
   output logic       detector_clear,
+  output logic       trim_load,
+  output logic       centring,
+  output logic       tracking,
 
   output logic [4:0] band,
   output logic       preset,
@@ -40,6 +48,7 @@ module achtileclock_sequencer (
   localparam logic [2:0] SETTLE = 3'd3;
   localparam logic [2:0] LOCKED = 3'd4;
   localparam logic [2:0] FAIL   = 3'd5;
+  localparam logic [2:0] CENTRE = 3'd6;
 
   localparam logic [4:0] MID_BAND = 5'd16;
   localparam logic [4:0] TOP_BAND = 5'd31;
@@ -66,9 +75,7 @@ module achtileclock_sequencer (
   logic       refused_step;
   logic       step_fail;
   logic [4:0] stepped_band;
-  logic [4:0] reload_band;
-  logic [4:0] reload_up;
-  logic [4:0] reload_down;
+  logic       lock_entry;
 
   // ---------------------------------------------------------------------------
   // Band arithmetic
@@ -83,28 +90,27 @@ module achtileclock_sequencer (
     else if (step_up) stepped_band = band + 5'd1;
     else              stepped_band = band - 5'd1;
 
-  assign reload_band = stored_valid ? stored_code : MID_BAND;
-  assign reload_up   = (reload_band == TOP_BAND) ? reload_band : reload_band + 5'd1;
-  assign reload_down = (reload_band == 5'd0)     ? reload_band : reload_band - 5'd1;
-
   // ---------------------------------------------------------------------------
   // Next state
   // ---------------------------------------------------------------------------
   always_comb begin
     next_state      = state;
     next_band       = band;
-    store           = 1'b0;
+    lock_entry      = 1'b0;
     lost_lock_event = 1'b0;
+    trim_load       = 1'b0;
 
     if (setting_write) begin
       if (!write_enable) begin
         next_state = RESET;
       end else if (write_warm && stored_valid) begin
         next_state = SETTLE;
-        next_band  = stored_code;
+        next_band  = preset_band;
+        trim_load  = 1'b1;
       end else begin
         next_state = PRESET;
-        next_band  = reload_band;
+        next_band  = preset_band;
+        trim_load  = 1'b1;
       end
     end else begin
       case (state)
@@ -112,7 +118,7 @@ module achtileclock_sequencer (
           if (dwell == 10'(PRESET_CYCLES - 1))
             next_state = SEARCH;
 
-        SEARCH, SETTLE:
+        SEARCH, CENTRE, SETTLE:
           if (step) begin
             if (step_fail) begin
               next_state = FAIL;
@@ -122,13 +128,18 @@ module achtileclock_sequencer (
             end
           end else if (state == SEARCH) begin
             if (sample_in && in_run == 6'(IN_BAND_CYCLES - 1))
-              next_state = SETTLE;
+              next_state = track ? CENTRE : SETTLE;
             else if (dwell == 10'(STATE_LIMIT - 1))
               next_state = FAIL;
+          end else if (state == CENTRE) begin
+            // The search left the lock point inside the window, so a
+            // centring that runs out of time still goes on to SETTLE.
+            if (centred || dwell == 10'(STATE_LIMIT - 1))
+              next_state = SETTLE;
           end else begin
             if (window_done && window_match && matched && sample_in) begin
               next_state = LOCKED;
-              store      = 1'b1;
+              lock_entry = 1'b1;
             end else if (dwell == 10'(STATE_LIMIT - 1)) begin
               next_state = FAIL;
             end
@@ -140,12 +151,14 @@ module achtileclock_sequencer (
         LOCKED:
           if (step) begin
             next_state      = PRESET;
-            next_band       = step_up ? reload_up : reload_down;
+            next_band       = step_up ? preset_up : preset_down;
             lost_lock_event = 1'b1;
+            trim_load       = 1'b1;
           end else if (window_done && !window_match) begin
             next_state      = PRESET;
-            next_band       = reload_band;
+            next_band       = preset_band;
             lost_lock_event = 1'b1;
+            trim_load       = 1'b1;
           end
 
         default: ;
@@ -154,12 +167,22 @@ module achtileclock_sequencer (
   end
 
   assign enter       = (next_state != state) || setting_write;
-  assign active      = (state == SEARCH) || (state == SETTLE) || (state == LOCKED);
-  assign next_active = (next_state == SEARCH) || (next_state == SETTLE) || (next_state == LOCKED);
+  assign active      = (state == SEARCH) || (state == CENTRE) || (state == SETTLE) || (state == LOCKED);
+  assign next_active = (next_state == SEARCH) || (next_state == CENTRE) ||
+                       (next_state == SETTLE) || (next_state == LOCKED);
 
   assign history_fill   = !(active && next_active) || setting_write;
   assign detector_clear = !(next_state == SETTLE || next_state == LOCKED) ||
                           (enter && next_state == SETTLE);
+
+  // ---------------------------------------------------------------------------
+  // Trim control
+  // ---------------------------------------------------------------------------
+  // The entry of the setting is written on the entry to LOCKED and again at
+  // each tracking step, so a later preset starts from the trim in use.
+  assign centring = (state == CENTRE) && (next_state == CENTRE);
+  assign tracking = (state == LOCKED) && (next_state == LOCKED) && track;
+  assign store    = lock_entry || track_step;
 
   // ---------------------------------------------------------------------------
   // State and counters
@@ -186,7 +209,7 @@ module achtileclock_sequencer (
       if (setting_write || lost_lock_event) begin
         steps   <= 6'd0;
         refused <= 2'd0;
-      end else if (step && (state == SEARCH || state == SETTLE)) begin
+      end else if (step && (state == SEARCH || state == CENTRE || state == SETTLE)) begin
         steps   <= steps + 6'd1;
         refused <= refused_step ? refused + 2'd1 : 2'd0;
       end
@@ -214,7 +237,7 @@ module achtileclock_sequencer (
       div_rst   <= (next_state == RESET) || (next_state == PRESET) ||
                    (setting_write && div_rst);
       lock      <= (next_state == LOCKED);
-      searching <= (next_state == PRESET) || (next_state == SEARCH);
+      searching <= (next_state == PRESET) || (next_state == SEARCH) || (next_state == CENTRE);
       cal_fail  <= (next_state == FAIL);
     end
 

@@ -38,7 +38,8 @@ module loop_logic (
 `else
   localparam logic        WARM       = 1'b1;
 `endif
-  localparam logic [31:0] CTRL_WORD  = {20'd0, 4'(`SETTING), 6'd0, WARM, 1'b1};
+  // track (bit 2) is left clear until the decks carry the trim
+  localparam logic [31:0] CTRL_WORD  = {20'd0, 4'(`SETTING), 5'd0, 1'b0, WARM, 1'b1};
 
   localparam logic [2:0]  WAIT       = 3'd0;
   localparam logic [2:0]  BAND_SETUP = 3'd1;
@@ -85,26 +86,30 @@ module loop_logic (
   // Logic
   // ---------------------------------------------------------------------------
   achtileclock_logic logic_core (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .psel    (psel),
-    .penable (penable),
-    .pwrite  (1'b1),
-    .paddr   (paddr),
-    .pwdata  (pwdata),
-    .prdata  (prdata),
-    .pready  (pready),
-    .pslverr (pslverr),
-    .above   (above),
-    .below   (below),
-    .fb      (fb),
-    .band    (band),
-    .code    (code),
-    .n       (n),
-    .pfd_rst (pfd_rst),
-    .div_rst (div_rst),
-    .preset  (preset),
-    .lock    (lock)
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .psel        (psel),
+    .penable     (penable),
+    .pwrite      (1'b1),
+    .paddr       (paddr),
+    .pwdata      (pwdata),
+    .prdata      (prdata),
+    .pready      (pready),
+    .pslverr     (pslverr),
+    .above       (above),
+    .below       (below),
+    // The transistor decks have no trim or inner comparators yet
+    .inner_above (1'b0),
+    .inner_below (1'b0),
+    .fb          (fb),
+    .band        (band),
+    .trim        (),
+    .code        (code),
+    .n           (n),
+    .pfd_rst     (pfd_rst),
+    .div_rst     (div_rst),
+    .preset      (preset),
+    .lock        (lock)
   );
 
 endmodule

@@ -6,7 +6,7 @@
 module tb_reset;
 
   localparam real PERIOD  = 4.0;
-  localparam int  OUTPUTS = 55;
+  localparam int  OUTPUTS = 65;
   localparam int  CYCLES  = 128;
 
   logic        clk = 1'b0;
@@ -21,8 +21,11 @@ module tb_reset;
   logic        pslverr;
   logic        above;
   logic        below;
+  logic        inner_above;
+  logic        inner_below;
   logic        fb;
   logic [4:0]  band;
+  logic [9:0]  trim;
   logic [4:0]  code;
   logic [4:0]  n;
   logic        pfd_rst;
@@ -44,7 +47,7 @@ module tb_reset;
 
   task automatic sample();
     logic [OUTPUTS-1:0] outputs;
-    outputs = {prdata, pready, pslverr, band, code, n, pfd_rst, div_rst, preset, lock};
+    outputs = {prdata, pready, pslverr, band, trim, code, n, pfd_rst, div_rst, preset, lock};
     for (int i = 0; i < OUTPUTS; i++)
       if ($isunknown(outputs[i])) unknown_bits[i] = 1'b1;
   endtask
@@ -75,8 +78,10 @@ module tb_reset;
     pwrite  = 1'b0;
     paddr   = 8'h00;
     pwdata  = 32'd0;
-    above   = 1'b0;
-    below   = 1'b0;
+    above       = 1'b0;
+    below       = 1'b0;
+    inner_above = 1'b0;
+    inner_below = 1'b0;
     repeat (4) @(posedge clk);
     @(negedge clk);
     rst_n = 1'b1;
