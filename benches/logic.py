@@ -27,6 +27,7 @@ CTRL          = 0x00
 STATUS        = 0x04
 MID_BAND      = 16
 TOP_BAND      = 31
+TRIM_MID      = 480
 SETTINGS      = 13
 N_MIN         = 12
 
@@ -56,8 +57,13 @@ def pump_entry(setting):
     return 0x50 + 4 * setting
 
 
-def status_word(lock, searching, cal_fail, lost_lock, band, state):
-    return int(lock) | int(searching) << 1 | int(cal_fail) << 2 | int(lost_lock) << 3 | band << 8 | state << 16
+def status_word(lock, searching, cal_fail, lost_lock, band, state, trim=TRIM_MID):
+    return (int(lock) | int(searching) << 1 | int(cal_fail) << 2 | int(lost_lock) << 3 | band << 8 | state << 16
+            | trim << 20)
+
+
+def band_word(code, valid, trim=TRIM_MID, drift=0):
+    return code | int(valid) << 8 | trim << 12 | drift << 22
 
 
 # ---------------------------------------------------------------------------
@@ -151,7 +157,7 @@ def cold_start(bench, result, setting):
         seconds = (settled - write) * run.t_ref
         result.check(seconds <= COLD_START_S, f"settled after {seconds * 1e6:.2f} us")
         band = run.value("band", run.rows - 1)
-        result.check(run.read(0) == 0x100 | band, f"BAND_TABLE reads 0x{run.read(0):x}, band is {band}")
+        result.check(run.read(0) == band_word(band, True), f"BAND_TABLE reads 0x{run.read(0):x}, band is {band}")
         result.check(run.value("n", run.rows - 1) == N_MIN + setting, "wrong divider ratio")
         result.note(f"band {band}, settled after {seconds * 1e6:.2f} us, {len(run.presets(write)) - 1} band steps")
 
@@ -311,10 +317,12 @@ def register_readback(bench, result):
                  ctrl(12), f"read 0x{CTRL:02x}", f"until_settled {bench.cycles(COLD_START_S)}",
                  f"read 0x{STATUS:02x}", f"read 0x{band_entry(12):02x}"]
     run = bench.run(result.name, commands)
-    expected = [0, status_word(0, 0, 0, 0, MID_BAND, RESET)] + [0] * SETTINGS
-    expected += [N_MIN + s for s in range(SETTINGS)] + [0x13, 0x10a, 0x1f, 0xc01]
+    # CTRL resets with track set. The write of 0xfffffeff carries a trim
+    # of 1023, so it is refused and BAND_TABLE[3] keeps 0x10a.
+    expected = [0x4, status_word(0, 0, 0, 0, MID_BAND, RESET)] + [band_word(0, False)] * SETTINGS
+    expected += [N_MIN + s for s in range(SETTINGS)] + [0x13, 0x10a, 0x10a, 0xc01]
     band = run.value("band", run.rows - 1)
-    expected += [status_word(1, 0, 0, 0, band, LOCKED), 0x100 | band]
+    expected += [status_word(1, 0, 0, 0, band, LOCKED), band_word(band, True)]
     got = [data for _, data in run.reads]
     if result.check(len(got) == len(expected), f"{len(got)} reads, {len(expected)} expected"):
         for (address, data), wanted in zip(run.reads, expected):

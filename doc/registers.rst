@@ -11,11 +11,12 @@ achtileclock logic and register map
 
 The band selection logic (achtileclock_logic) runs on the 250 MHz reference,
 which is its clk. It contains the APB slave with the band and pump tables, the
-debounce and band counter, the lock detector and the sequencer that drives the
-PFD, divider and loop filter resets. rst_n is asserted asynchronously and
-released through two flip-flops on the rising edge of clk. The only other
-clock is fb, the divider output, which reaches the reference domain through a
-toggle and a two-flop synchroniser clocked on the falling edge of clk.
+debounce and band counter, the lock detector, the sequencer that drives the
+PFD, divider and loop filter resets, and the fine trim control with its drift
+count and preset arithmetic. rst_n is asserted asynchronously and released
+through two flip-flops on the rising edge of clk. The only other clock is fb,
+the divider output, which reaches the reference domain through a toggle and a
+two-flop synchroniser clocked on the falling edge of clk.
 
 The ports are listed below.
 
@@ -31,11 +32,15 @@ paddr          in     8          APB byte address
 pwdata         in     32         APB write data
 prdata         out    32         APB read data, 0 while psel is low
 pready         out    1          Tied high, no wait states
-pslverr        out    1          Unmapped address or illegal setting
+pslverr        out    1          Unmapped address, illegal setting or
+                                 BAND_TABLE trim above 960
 above          in     1          vc1 above the window, latched on clk fall
 below          in     1          vc1 below the window, latched on clk fall
+inner_above    in     1          vc1 above vmid + DEAD, latched on clk fall
+inner_below    in     1          vc1 below vmid - DEAD, latched on clk fall
 fb             in     1          Divider output
 band           out    5          Band DAC code
+trim           out    10         Fine trim DAC code, 0 to 960
 code           out    5          Pump current code
 n              out    5          Divider ratio N
 pfd_rst        out    1          PFD reset, active high
@@ -44,9 +49,15 @@ preset         out    1          Ties vc1 and vctrl to vmid, active high
 lock           out    1          Loop locked
 =============  =====  =========  ==========================================
 
-Every output outside the APB read path is a flip-flop. n and code follow a setting write at the edge
-of the write, so the divider never runs a cycle at the old ratio after a
-release. code follows a write to the current PUMP_TABLE entry one cycle later.
+Every output outside the APB read path is a flip-flop. n and code follow a
+setting write at the edge of the write, so the divider never runs a cycle at
+the old ratio after a release. code follows a write to the current PUMP_TABLE
+entry one cycle later.
+
+One trim code adds 1/96 of a band DAC unit to the ring's current, and code
+480 adds none against the band table. A higher code gives a faster ring.
+inner_above therefore asks for a higher trim, as above asks for a higher
+band.
 
 2. Registers
 ============
@@ -145,6 +156,13 @@ the band counter steps up on the sequence in, above, above and down on in,
 below, below. A preset fills the history with in, so every step needs two
 fresh out-of-band samples.
 
+The inner comparators are sampled in the same way and drive the trim. Their
+sample is in the dead band when neither inner_above nor inner_below is set,
+and a sample with both set is on no side. CTRL.track selects the sequencer.
+With track set, the search is followed by a centring of the trim and the trim
+tracks drift in LOCKED. With track clear the sequencer works on the band
+alone, the trim stays at 480 and the drift count does not move.
+
 3.1 States
 ----------
 
@@ -159,18 +177,28 @@ RESET   0     rst_n low, or a setting write      PFD and divider held, preset
 PRESET  1     Setting write, band step, refused  preset, div_rst and pfd_rst
               step or loss of lock               high for 4 cycles
 SEARCH  2     End of the preset                  Debounce and band counter act
+CENTRE  6     64 in-band samples in a row in     Trim centred with the loop
+              SEARCH, with track set             closed, debounce and band
+                                                 counter still act
 SETTLE  3     64 in-band samples in a row in     Lock detector runs, debounce
-              SEARCH, or a warm setting write    and band counter still act
-LOCKED  4     Two matching windows in a row,     lock high, band stored as
-              the last sample in band            valid
-FAIL    5     A limit of table 3.2               cal_fail high, band held,
-                                                 PFD and divider run
+              SEARCH with track clear, the end   and band counter still act
+              of CENTRE, or a warm setting
+              write
+LOCKED  4     Two matching windows in a row,     lock high, entry stored, trim
+              the last sample in band            tracks drift with track set
+FAIL    5     A limit of table 3.2               cal_fail high, band and trim
+                                                 held, PFD and divider run
 ======  ====  =================================  ==============================
 
-rst_n clears BAND_TABLE, resets PUMP_TABLE and sets the band to 16. A setting
-write in any state enters PRESET, with two exceptions. Enable clear enters
-RESET. Warm set with a valid stored code enters SETTLE with that code, with
-no preset and no divider restart, and refills the debounce history with in.
+rst_n clears BAND_TABLE to band 0, trim 480 and drift 0, resets PUMP_TABLE,
+sets the band to 16 and the trim to 480, clears the drift count and
+STATUS.end_stop, and sets CTRL.track. A setting write in any state enters
+PRESET, with two exceptions. Enable clear enters RESET and holds the band and
+trim. Warm set with a valid stored entry enters SETTLE with the values of
+section 3.3, with no preset, no centring and no divider restart, and refills
+the debounce history with in. A setting write in CENTRE or LOCKED ends the
+centring or tracking at its edge, and a trim step due at that edge is not
+taken. STATUS.searching is high in PRESET, SEARCH and CENTRE.
 
 3.2 Limits
 ----------
@@ -185,32 +213,46 @@ Refused steps in a row            3       Steps since the last setting write
                                           or loss of lock
 Steps, refused ones included      64      The same
 Cycles in SEARCH                  1024    One visit to SEARCH
+Cycles in CENTRE                  1024    One visit to CENTRE
 Cycles in SETTLE                  1024    One visit to SETTLE
 ================================  ======  =====================================
 
 The step that reaches a limit enters FAIL in place of a preset, and the band
-stays at its value before that step.
+stays at its value before that step. The end of the cycles in CENTRE enters
+SETTLE instead, because the search has already left the lock point inside
+the window.
 
-3.3 Band loading
-----------------
+3.3 Band and trim loading
+-------------------------
 
-The band code loaded on each event is listed below. The stored code is the
-BAND_TABLE entry of the setting, and 16 stands in for it while the entry is
-not valid.
+The values loaded on each event are listed below. The entry is the
+BAND_TABLE entry of the setting, with band b, trim t and drift D.
 
-==============================  ==============================================
-Event                           Band loaded
-==============================  ==============================================
-Setting write                   Stored code
-Step                            Band + 1 or band - 1
-Step refused at 31 or 0         Band unchanged, preset and count as a step
-Loss of lock, count mismatch    Stored code
-Loss of lock, out of band       Stored code + 1 after above, - 1 after below,
-                                held at 31 and 0
-==============================  ==============================================
+==============================  ======================  ======================
+Event                           Band loaded             Trim loaded
+==============================  ======================  ======================
+Setting write, entry valid      b + whole               t + rest
+Setting write, entry not valid  16                      480
+Step                            Band + 1 or band - 1    Unchanged
+Step refused at 31 or 0         Band unchanged, preset  Unchanged
+                                and count as a step
+Loss of lock, count mismatch    b + whole               t + rest
+Loss of lock, out of band       b + whole + 1 after     t + rest
+                                above, - 1 after below
+==============================  ======================  ======================
+
+whole and rest carry the drift counted since the entry was written. With d
+the drift count minus D, read as a signed value from -512 to 511, whole is
+d / 96 rounded half away from zero and rest is d - 96 whole, from -48 to 48.
+For example d = 48 gives whole = 1 and rest = -48, and d = -48 gives
+whole = -1 and rest = 48. The band is held at 31 and 0 and the trim at 960
+and 0. With track clear, whole and rest are 0 and the trim loaded is 480, so
+the band is the stored code as before.
 
 The out-of-band case moves one band because the comparator has just shown
-that the stored code can no longer hold the loop in the window.
+that the stored code can no longer hold the loop in the window. In LOCKED the
+entry is rewritten at every trim step, so d is 0 at a loss of lock and the
+trim restarts where it was.
 
 3.4 Preset and release
 ----------------------
@@ -234,4 +276,55 @@ window reads as a mismatch.
 
 In LOCKED, a debounced out-of-band sequence or a window that does not match
 is a loss of lock. lock falls at that edge, STATUS.lost_lock is set, and the
-sequencer enters PRESET with the band of table 3.3.
+sequencer enters PRESET with the band and trim of table 3.3. A trim step due
+at that edge is not taken.
+
+3.6 Centring
+------------
+
+CENTRE searches the trim with the loop closed until vc1 lies in the dead
+band. A decision is taken once 48 cycles have passed since the entry or the
+last trim step, and the last 8 inner samples agree. The wait is about five
+time constants of the loop at its lowest bandwidth (4 MHz), so the loop has
+followed the previous step. The decisions are listed below.
+
+==============================  ===============================================
+Last 8 inner samples            Decision
+==============================  ===============================================
+In the dead band                End of CENTRE, enter SETTLE
+inner_above                     Trim up by the step, held at 960
+inner_below                     Trim down by the step, held at 0
+On a side, trim already at its  End of CENTRE, enter SETTLE
+end on that side
+Mixed or both set               Wait for 8 samples that agree
+==============================  ===============================================
+
+The step starts at 32 codes on every entry to CENTRE and halves, down to 1,
+on each decision whose side is the reverse of the previous step. A lock
+point 67 codes (0.7 band units) from the centre takes two steps and a
+closing decision, about 3 x 49 cycles (0.6 us), and 1024 cycles allow about
+20 decisions. Centring steps
+are not counted as drift and do not write the entry. A band step in CENTRE
+keeps the trim, and the next CENTRE starts again at 32 codes.
+
+3.7 Tracking
+------------
+
+In LOCKED with track set, the trim steps by one code towards the dead band
+after 32 inner samples in a row on the same side. The count restarts at
+every step, so steps come at most once every 32 cycles (0.128 us), which
+bounds the tracking rate at about 7.8 codes (0.08 band units) a microsecond. A sample in the
+dead band, a sample on the other side or a sample with both set restarts the
+count, so the trim rests while vc1 is in the dead band. lock stays high and
+no band step is taken.
+
+Each step adds 1 to the drift count (DRIFT) for a step up and subtracts 1
+for a step down, modulo 1024. Only tracking steps are counted. The entry of
+the current setting is written with the band, the new trim, the new drift
+count and valid set at every step, and with the band, trim and drift count
+on each entry to LOCKED, with track clear as well.
+
+A step that would take the trim past 960 or 0 is not taken. The trim holds,
+lock stays high and STATUS.end_stop is set. The bit stays set until firmware
+writes 1 to it, so firmware can relock at a safe time. In FAIL the trim is
+held and does not track.
