@@ -28,7 +28,7 @@ set_timing_derate -late  1.05 -net_delay
 # ---------------------------------------------------------------------------
 # Drive and load
 # ---------------------------------------------------------------------------
-set inputs [get_ports {rst_n psel penable pwrite paddr[*] pwdata[*] above below}]
+set inputs [get_ports {rst_n psel penable pwrite paddr[*] pwdata[*] above below inner_above inner_below}]
 
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $inputs
 set_load 4 [all_outputs]
@@ -62,10 +62,10 @@ set_false_path -hold -from [get_ports rst_n]
 # ---------------------------------------------------------------------------
 # Window comparator
 # ---------------------------------------------------------------------------
-# above and below come from the comparator's latch, which is clocked on the
-# falling edge of clk. They are budgeted at 500 ps after that edge, through a
-# kit buffer, and change no sooner than 20 ps after it.
-set comparator [get_ports {above below}]
+# above, below and the inner pair come from the comparators' latches, which
+# are clocked on the falling edge of clk. They are budgeted at 500 ps after
+# that edge, through a kit buffer, and change no sooner than 20 ps after it.
+set comparator [get_ports {above below inner_above inner_below}]
 
 set_input_delay -clock clk -clock_fall -max 500 $comparator
 set_input_delay -clock clk -clock_fall -min 20  $comparator
@@ -89,10 +89,10 @@ set_output_delay -clock clk -min 0    $apb_outputs
 # ---------------------------------------------------------------------------
 # Analog controls
 # ---------------------------------------------------------------------------
-# band, code, n, div_rst, preset and lock reach the band DAC, pump, divider
-# and filter through kit buffers, and must settle within half a reference
-# period of the rising edge of clk that launches them.
-set controls [get_ports {band[*] code[*] n[*] div_rst preset lock}]
+# band, trim, code, n, div_rst, preset and lock reach the band and trim
+# DACs, pump, divider and filter through kit buffers, and must settle within
+# half a reference period of the rising edge of clk that launches them.
+set controls [get_ports {band[*] trim[*] code[*] n[*] div_rst preset lock}]
 
 set_output_delay -clock clk -max 2000 $controls
 set_output_delay -clock clk -min 0    $controls
