@@ -962,6 +962,24 @@ stored, and the metrics reports are skipped. The flow bench took 455 CPU s
 on 2 threads at tree 1b9ed76, 222 of them in detailed routing, and the
 routed slack moved by 6.2 ps or less (flow record, section 7).
 
+7.6 Flow cost of the trim fields
+--------------------------------
+
+The trim and drift fields of the 13 BAND_TABLE entries add 260 flip-flops
+with their lookup and read multiplexers. Synthesis now maps the logic to
+4,825 cells (588 um2), 519 of them flip-flops, and the routed block holds
+5,946 instances without fill (651.0 um2 in a 1457.5 um2 core). The flow bench
+took 1304 CPU s on 2 threads against 455 at tree 1b9ed76, beside other work
+on the shared machine (``signoff sim -j 1 signoff/achtileclock.toml flow
+--corner typical`` at tree 68d715d, routed layout). Every flow row is met,
+but the setup slack at slow fell from 0.690 to 0.222 ns. Its path runs from
+pwdata[11] through the lookup of the written setting and the drift-aware
+preset arithmetic into the trim of a BAND_TABLE entry. That path is false in
+use, since an entry is never stored at the edge of a setting write, and
+storing the entry from the trim before the preset would take it out. Nothing
+has been changed yet, so the CPU budget of the flow bench must be revised
+with these figures.
+
 8. Window comparator
 ====================
 

@@ -190,9 +190,9 @@ FAIL    5     A limit of table 3.2               cal_fail high, band and trim
                                                  held, PFD and divider run
 ======  ====  =================================  ==============================
 
-rst_n clears BAND_TABLE to band 0, trim 480 and drift 0, resets PUMP_TABLE,
-sets the band to 16 and the trim to 480, clears the drift count and
-STATUS.end_stop, and sets CTRL.track. A setting write in any state enters
+rst_n clears every BAND_TABLE entry (valid 0, code 0, trim 480, drift 0),
+resets PUMP_TABLE, sets the band to 16 and the trim to 480, clears the drift
+count and STATUS.end_stop, and sets CTRL.track. A setting write in any state enters
 PRESET, with two exceptions. Enable clear enters RESET and holds the band and
 trim. Warm set with a valid stored entry enters SETTLE with the values of
 section 3.3, with no preset, no centring and no divider restart, and refills
