@@ -71,8 +71,8 @@ module achtileclock_logic (
   logic       centred;
   logic       track_step;
   logic [9:0] drift;
-  logic [9:0] trim_next;
-  logic [9:0] drift_next;
+  logic [9:0] store_trim;
+  logic [9:0] store_drift;
 
   // ---------------------------------------------------------------------------
   // Reset synchroniser
@@ -108,8 +108,8 @@ module achtileclock_logic (
     .n               (n),
     .code            (code),
     .store           (store),
-    .store_trim      (trim_next),
-    .store_drift     (drift_next),
+    .store_trim      (store_trim),
+    .store_drift     (store_drift),
     .band            (band),
     .trim            (trim),
     .drift           (drift),
@@ -200,8 +200,8 @@ module achtileclock_logic (
     .tracking       (tracking),
     .trim           (trim),
     .drift          (drift),
-    .trim_next      (trim_next),
-    .drift_next     (drift_next),
+    .store_trim     (store_trim),
+    .store_drift    (store_drift),
     .centred        (centred),
     .track_step     (track_step),
     .end_stop_event (end_stop_event)

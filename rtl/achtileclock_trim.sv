@@ -17,8 +17,8 @@ module achtileclock_trim (
 
   output logic [9:0] trim,
   output logic [9:0] drift,
-  output logic [9:0] trim_next,
-  output logic [9:0] drift_next,
+  output logic [9:0] store_trim,
+  output logic [9:0] store_drift,
   output logic       centred,
   output logic       track_step,
   output logic       end_stop_event
@@ -55,6 +55,10 @@ module achtileclock_trim (
   logic [10:0] step_size;
   logic [10:0] raised;
   logic [9:0]  centre_trim;
+  logic [9:0]  stepped_trim;
+  logic [9:0]  stepped_drift;
+  logic [9:0]  trim_next;
+  logic [9:0]  drift_next;
 
   // ---------------------------------------------------------------------------
   // Inner comparator run
@@ -131,6 +135,9 @@ module achtileclock_trim (
   // ---------------------------------------------------------------------------
   // Trim and drift
   // ---------------------------------------------------------------------------
+  assign stepped_trim  = side_up ? trim + 10'd1  : trim - 10'd1;
+  assign stepped_drift = side_up ? drift + 10'd1 : drift - 10'd1;
+
   always_comb begin
     trim_next  = trim;
     drift_next = drift;
@@ -139,10 +146,16 @@ module achtileclock_trim (
     end else if (centre_step) begin
       trim_next = centre_trim;
     end else if (track_step) begin
-      trim_next  = side_up ? trim + 10'd1  : trim - 10'd1;
-      drift_next = side_up ? drift + 10'd1 : drift - 10'd1;
+      trim_next  = stepped_trim;
+      drift_next = stepped_drift;
     end
   end
+
+  // An entry is stored on the entry to LOCKED or at a tracking step, never
+  // at a load, so the stored values bypass the preset arithmetic. That keeps
+  // the setting lookup of a bus write out of the table's input timing.
+  assign store_trim  = track_step ? stepped_trim  : trim;
+  assign store_drift = track_step ? stepped_drift : drift;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
