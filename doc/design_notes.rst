@@ -967,18 +967,21 @@ routed slack moved by 6.2 ps or less (flow record, section 7).
 
 The trim and drift fields of the 13 BAND_TABLE entries add 260 flip-flops
 with their lookup and read multiplexers. Synthesis now maps the logic to
-4,825 cells (588 um2), 519 of them flip-flops, and the routed block holds
-5,946 instances without fill (651.0 um2 in a 1457.5 um2 core). The flow bench
-took 1304 CPU s on 2 threads against 455 at tree 1b9ed76, beside other work
+4,820 cells (593 um2), 519 of them flip-flops, and the routed block holds
+5,846 instances without fill (647.7 um2 in a 1461.7 um2 core). The flow bench
+took 1581 CPU s on 2 threads against 455 at tree 1b9ed76, beside other work
 on the shared machine (``signoff sim -j 1 signoff/achtileclock.toml flow
---corner typical`` at tree 68d715d, routed layout). Every flow row is met,
-but the setup slack at slow fell from 0.690 to 0.222 ns. Its path runs from
-pwdata[11] through the lookup of the written setting and the drift-aware
-preset arithmetic into the trim of a BAND_TABLE entry. That path is false in
-use, since an entry is never stored at the edge of a setting write, and
-storing the entry from the trim before the preset would take it out. Nothing
-has been changed yet, so the CPU budget of the flow bench must be revised
-with these figures.
+--corner typical`` at tree 698c42a, routed layout). Every flow row is met,
+but the setup slack at slow fell from 0.690 to 0.213 ns.
+
+The worst path runs from pwdata[11] through the lookup of the written
+setting and the drift-aware preset arithmetic into the trim flip-flops. At
+tree 68d715d the same path also reached the trim of every BAND_TABLE entry,
+a path that is false in use, since an entry is never stored at the edge of a
+setting write. Entries are now stored from the trim before the preset, but
+the slack stayed at 0.213 ns against 0.222, because the path into the trim
+itself is as long. The CPU budget of the flow bench must be revised with
+these figures.
 
 8. Window comparator
 ====================
