@@ -7,7 +7,7 @@ RTL     := $(sort $(wildcard rtl/*.sv))
 BUILD   := build
 CORNER  ?= typical
 
-.PHONY: all setup build test unit_tests logic_tests divider_check preset_check bringup logic loop loop_settings loop_negative_step overlap_seeds preset_settings signoff clean wire_load crossings flow
+.PHONY: all setup build registers test unit_tests logic_tests divider_check preset_check bringup logic loop loop_settings loop_negative_step overlap_seeds preset_settings signoff clean wire_load crossings flow
 
 all: build test
 
@@ -44,6 +44,14 @@ $(BUILD)/logic/synth.json: $(RTL)
 	mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/synth.log \
 	  -p "read_slang $(RTL); synth -top achtileclock_logic; check -assert; stat; write_json $@"
+
+# ---------------------------------------------------------------------------
+# Registers
+# ---------------------------------------------------------------------------
+# C header, register map document and IP-XACT view from the SystemRDL
+# description, all three committed
+registers:
+	python3 rdl/generate.py
 
 # ---------------------------------------------------------------------------
 # Tests

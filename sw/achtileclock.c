@@ -6,8 +6,21 @@
 #include <stddef.h>
 
 const uint8_t achtileclock_default_pump[ACHTILECLOCK_SETTINGS] = {
-    12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24
+    ACHTILECLOCK__PUMP_TABLE_0__CODE_reset,  ACHTILECLOCK__PUMP_TABLE_1__CODE_reset,
+    ACHTILECLOCK__PUMP_TABLE_2__CODE_reset,  ACHTILECLOCK__PUMP_TABLE_3__CODE_reset,
+    ACHTILECLOCK__PUMP_TABLE_4__CODE_reset,  ACHTILECLOCK__PUMP_TABLE_5__CODE_reset,
+    ACHTILECLOCK__PUMP_TABLE_6__CODE_reset,  ACHTILECLOCK__PUMP_TABLE_7__CODE_reset,
+    ACHTILECLOCK__PUMP_TABLE_8__CODE_reset,  ACHTILECLOCK__PUMP_TABLE_9__CODE_reset,
+    ACHTILECLOCK__PUMP_TABLE_10__CODE_reset, ACHTILECLOCK__PUMP_TABLE_11__CODE_reset,
+    ACHTILECLOCK__PUMP_TABLE_12__CODE_reset
 };
+
+/* An entry as after reset: not valid, trim at the centre, no drift */
+static const uint32_t cleared_entry =
+    ACHTILECLOCK_FIELD_PUT(ACHTILECLOCK__BAND_TABLEX__CODE_reset,  ACHTILECLOCK__BAND_TABLEX__CODE)  |
+    ACHTILECLOCK_FIELD_PUT(ACHTILECLOCK__BAND_TABLEX__VALID_reset, ACHTILECLOCK__BAND_TABLEX__VALID) |
+    ACHTILECLOCK_FIELD_PUT(ACHTILECLOCK__BAND_TABLEX__TRIM_reset,  ACHTILECLOCK__BAND_TABLEX__TRIM)  |
+    ACHTILECLOCK_FIELD_PUT(ACHTILECLOCK__BAND_TABLEX__DRIFT_reset, ACHTILECLOCK__BAND_TABLEX__DRIFT);
 
 /* ---------------------------------------------------------------------------
  * Bus access
@@ -44,10 +57,18 @@ static enum achtileclock_result check_device(const struct achtileclock *device)
     return ACHTILECLOCK_OK;
 }
 
+/* Firmware keeps trim tracking on, so every CTRL write sets track. */
 static uint32_t ctrl_word(int setting, bool warm)
 {
-    return ((uint32_t)setting << ACHTILECLOCK_CTRL_SETTING_SHIFT) |
-           (warm ? ACHTILECLOCK_CTRL_WARM : 0u) | ACHTILECLOCK_CTRL_ENABLE;
+    return ACHTILECLOCK_FIELD_PUT(setting, ACHTILECLOCK__CTRL__SETTING) |
+           (warm ? ACHTILECLOCK_CTRL_WARM : 0u) | ACHTILECLOCK_CTRL_TRACK | ACHTILECLOCK_CTRL_ENABLE;
+}
+
+static int16_t signed_drift(uint32_t code)
+{
+    uint32_t width = ACHTILECLOCK__DRIFT__DRIFT_bw;
+    uint32_t sign  = 1u << (width - 1u);
+    return (int16_t)((int32_t)(code ^ sign) - (int32_t)sign);
 }
 
 static void decode_status(uint32_t word, struct achtileclock_status *status)
@@ -56,8 +77,10 @@ static void decode_status(uint32_t word, struct achtileclock_status *status)
     status->searching = (word & ACHTILECLOCK_STATUS_SEARCHING) != 0;
     status->cal_fail  = (word & ACHTILECLOCK_STATUS_CAL_FAIL) != 0;
     status->lost_lock = (word & ACHTILECLOCK_STATUS_LOST_LOCK) != 0;
-    status->band      = (uint8_t)((word >> 8) & 0x1fu);
-    status->state     = (uint8_t)((word >> 16) & 0x7u);
+    status->end_stop  = (word & ACHTILECLOCK_STATUS_END_STOP) != 0;
+    status->band      = (uint8_t)ACHTILECLOCK_FIELD_GET(word, ACHTILECLOCK__STATUS__BAND);
+    status->state     = (uint8_t)ACHTILECLOCK_FIELD_GET(word, ACHTILECLOCK__STATUS__STATE);
+    status->trim      = (uint16_t)ACHTILECLOCK_FIELD_GET(word, ACHTILECLOCK__STATUS__TRIM);
 }
 
 /* ---------------------------------------------------------------------------
@@ -83,7 +106,7 @@ static enum achtileclock_result wait_for_lock(struct achtileclock *device, uint3
 static enum achtileclock_result retry_from_middle(struct achtileclock *device, uint32_t budget)
 {
     device->retries++;
-    write_register(device, ACHTILECLOCK_BAND_TABLE(device->setting), 0u);
+    write_register(device, ACHTILECLOCK_BAND_TABLE(device->setting), cleared_entry);
     write_register(device, ACHTILECLOCK_CTRL, ctrl_word(device->setting, false));
     return wait_for_lock(device, budget);
 }
@@ -105,11 +128,11 @@ enum achtileclock_result achtileclock_init(struct achtileclock *device,
     device->polls       = 0;
     device->retries     = 0;
 
-    write_register(device, ACHTILECLOCK_CTRL, 0u);
-    write_register(device, ACHTILECLOCK_STATUS, ACHTILECLOCK_STATUS_LOST_LOCK);
+    write_register(device, ACHTILECLOCK_CTRL, ACHTILECLOCK_CTRL_TRACK);
+    write_register(device, ACHTILECLOCK_STATUS, ACHTILECLOCK_STATUS_LOST_LOCK | ACHTILECLOCK_STATUS_END_STOP);
     if (clear_bands)
         for (int k = 0; k < ACHTILECLOCK_SETTINGS; k++)
-            write_register(device, ACHTILECLOCK_BAND_TABLE(k), 0u);
+            write_register(device, ACHTILECLOCK_BAND_TABLE(k), cleared_entry);
     return ACHTILECLOCK_OK;
 }
 
@@ -205,9 +228,63 @@ enum achtileclock_result achtileclock_read_bands(struct achtileclock *device,
 
     for (int k = 0; k < ACHTILECLOCK_SETTINGS; k++) {
         uint32_t word = read_register(device, ACHTILECLOCK_BAND_TABLE(k));
-        bands[k].code  = (uint8_t)(word & 0x1fu);
+        bands[k].code  = (uint8_t)ACHTILECLOCK_FIELD_GET(word, ACHTILECLOCK__BAND_TABLEX__CODE);
         bands[k].valid = (word & ACHTILECLOCK_BAND_VALID) != 0;
+        bands[k].trim  = (uint16_t)ACHTILECLOCK_FIELD_GET(word, ACHTILECLOCK__BAND_TABLEX__TRIM);
+        bands[k].drift = signed_drift(ACHTILECLOCK_FIELD_GET(word, ACHTILECLOCK__BAND_TABLEX__DRIFT));
     }
+    return ACHTILECLOCK_OK;
+}
+
+/* ---------------------------------------------------------------------------
+ * Fine trim
+ * ------------------------------------------------------------------------- */
+enum achtileclock_result achtileclock_read_trim(struct achtileclock *device, uint16_t *trim)
+{
+    enum achtileclock_result result = check_device(device);
+    if (result != ACHTILECLOCK_OK)
+        return result;
+    if (trim == NULL)
+        return ACHTILECLOCK_ERROR_NULL;
+
+    *trim = (uint16_t)ACHTILECLOCK_FIELD_GET(read_register(device, ACHTILECLOCK_STATUS),
+                                             ACHTILECLOCK__STATUS__TRIM);
+    return ACHTILECLOCK_OK;
+}
+
+enum achtileclock_result achtileclock_read_end_stop(struct achtileclock *device, bool *end_stop)
+{
+    enum achtileclock_result result = check_device(device);
+    if (result != ACHTILECLOCK_OK)
+        return result;
+    if (end_stop == NULL)
+        return ACHTILECLOCK_ERROR_NULL;
+
+    *end_stop = (read_register(device, ACHTILECLOCK_STATUS) & ACHTILECLOCK_STATUS_END_STOP) != 0;
+    return ACHTILECLOCK_OK;
+}
+
+/* Only the end_stop bit is written, so lost_lock keeps its record. */
+enum achtileclock_result achtileclock_clear_end_stop(struct achtileclock *device)
+{
+    enum achtileclock_result result = check_device(device);
+    if (result != ACHTILECLOCK_OK)
+        return result;
+
+    write_register(device, ACHTILECLOCK_STATUS, ACHTILECLOCK_STATUS_END_STOP);
+    return ACHTILECLOCK_OK;
+}
+
+enum achtileclock_result achtileclock_read_drift(struct achtileclock *device, int16_t *drift)
+{
+    enum achtileclock_result result = check_device(device);
+    if (result != ACHTILECLOCK_OK)
+        return result;
+    if (drift == NULL)
+        return ACHTILECLOCK_ERROR_NULL;
+
+    *drift = signed_drift(ACHTILECLOCK_FIELD_GET(read_register(device, ACHTILECLOCK_DRIFT),
+                                                 ACHTILECLOCK__DRIFT__DRIFT));
     return ACHTILECLOCK_OK;
 }
 

@@ -5,32 +5,59 @@
 #define ACHTILECLOCK_H
 
 #include <stdbool.h>
+#include <stddef.h>
 #include <stdint.h>
+
+#include "achtileclock_regs.h"
 
 /* ---------------------------------------------------------------------------
  * Register map
  * ------------------------------------------------------------------------- */
-#define ACHTILECLOCK_CTRL                0x00u
-#define ACHTILECLOCK_STATUS              0x04u
-#define ACHTILECLOCK_BAND_TABLE(k)       (0x10u + 4u * (uint32_t)(k))
-#define ACHTILECLOCK_PUMP_TABLE(k)       (0x50u + 4u * (uint32_t)(k))
+#define ACHTILECLOCK_REGISTER_BYTES      ((uint32_t)sizeof(uint32_t))
 
-#define ACHTILECLOCK_CTRL_ENABLE         0x1u
-#define ACHTILECLOCK_CTRL_WARM           0x2u
-#define ACHTILECLOCK_CTRL_SETTING_SHIFT  8
+#define ACHTILECLOCK_CTRL                ((uint32_t)offsetof(achtileclock_t, CTRL))
+#define ACHTILECLOCK_STATUS              ((uint32_t)offsetof(achtileclock_t, STATUS))
+#define ACHTILECLOCK_DRIFT               ((uint32_t)offsetof(achtileclock_t, DRIFT))
+#define ACHTILECLOCK_BAND_TABLE(k)       ((uint32_t)offsetof(achtileclock_t, BAND_TABLE) + \
+                                          ACHTILECLOCK_REGISTER_BYTES * (uint32_t)(k))
+#define ACHTILECLOCK_PUMP_TABLE(k)       ((uint32_t)offsetof(achtileclock_t, PUMP_TABLE_0) + \
+                                          ACHTILECLOCK_REGISTER_BYTES * (uint32_t)(k))
 
-#define ACHTILECLOCK_STATUS_LOCK         0x1u
-#define ACHTILECLOCK_STATUS_SEARCHING    0x2u
-#define ACHTILECLOCK_STATUS_CAL_FAIL     0x4u
-#define ACHTILECLOCK_STATUS_LOST_LOCK    0x8u
+#define ACHTILECLOCK_CTRL_ENABLE         ACHTILECLOCK__CTRL__ENABLE_bm
+#define ACHTILECLOCK_CTRL_WARM           ACHTILECLOCK__CTRL__WARM_bm
+#define ACHTILECLOCK_CTRL_TRACK          ACHTILECLOCK__CTRL__TRACK_bm
+#define ACHTILECLOCK_CTRL_SETTING_SHIFT  ACHTILECLOCK__CTRL__SETTING_bp
 
-#define ACHTILECLOCK_BAND_VALID          0x100u
+#define ACHTILECLOCK_STATUS_LOCK         ACHTILECLOCK__STATUS__LOCK_bm
+#define ACHTILECLOCK_STATUS_SEARCHING    ACHTILECLOCK__STATUS__SEARCHING_bm
+#define ACHTILECLOCK_STATUS_CAL_FAIL     ACHTILECLOCK__STATUS__CAL_FAIL_bm
+#define ACHTILECLOCK_STATUS_LOST_LOCK    ACHTILECLOCK__STATUS__LOST_LOCK_bm
+#define ACHTILECLOCK_STATUS_END_STOP     ACHTILECLOCK__STATUS__END_STOP_bm
 
-#define ACHTILECLOCK_SETTINGS            13
+#define ACHTILECLOCK_BAND_VALID          ACHTILECLOCK__BAND_TABLEX__VALID_bm
+
+/* Value of one field of a register word, and a field placed in a word */
+#define ACHTILECLOCK_FIELD_GET(word, field)   (((word) & field##_bm) >> field##_bp)
+#define ACHTILECLOCK_FIELD_PUT(value, field)  (((uint32_t)(value) << field##_bp) & field##_bm)
+
+/* ---------------------------------------------------------------------------
+ * Limits
+ * ------------------------------------------------------------------------- */
+#define ACHTILECLOCK_SETTINGS            ((int)(sizeof(((achtileclock_t *)0)->BAND_TABLE) / \
+                                                ACHTILECLOCK_REGISTER_BYTES))
 #define ACHTILECLOCK_N_MIN               12
-#define ACHTILECLOCK_MID_BAND            16
-#define ACHTILECLOCK_PUMP_CODE_MAX       31
+#define ACHTILECLOCK_MID_BAND            ACHTILECLOCK__STATUS__BAND_reset
+#define ACHTILECLOCK_PUMP_CODE_MAX       (ACHTILECLOCK__PUMP_TABLE_0__CODE_bm >> \
+                                          ACHTILECLOCK__PUMP_TABLE_0__CODE_bp)
+#define ACHTILECLOCK_TRIM_MID            ACHTILECLOCK__STATUS__TRIM_reset
+#define ACHTILECLOCK_TRIM_MAX            960
 #define ACHTILECLOCK_POLL_CYCLES         8u
+
+/* The pump entries are separate registers in the description, so
+ * ACHTILECLOCK_PUMP_TABLE(k) holds only while they stay contiguous. */
+static_assert(offsetof(achtileclock_t, PUMP_TABLE_12) - offsetof(achtileclock_t, PUMP_TABLE_0) ==
+              (ACHTILECLOCK_SETTINGS - 1) * ACHTILECLOCK_REGISTER_BYTES,
+              "PUMP_TABLE entries are not contiguous");
 
 /* ---------------------------------------------------------------------------
  * Types
@@ -54,7 +81,8 @@ enum achtileclock_state {
     ACHTILECLOCK_STATE_SEARCH = 2,
     ACHTILECLOCK_STATE_SETTLE = 3,
     ACHTILECLOCK_STATE_LOCKED = 4,
-    ACHTILECLOCK_STATE_FAIL   = 5
+    ACHTILECLOCK_STATE_FAIL   = 5,
+    ACHTILECLOCK_STATE_CENTRE = 6
 };
 
 /* Addresses passed to read32 and write32 are base plus the register offset. */
@@ -76,17 +104,21 @@ struct achtileclock {
 };
 
 struct achtileclock_status {
-    bool    lock;
-    bool    searching;
-    bool    cal_fail;
-    bool    lost_lock;
-    uint8_t band;
-    uint8_t state;
+    bool     lock;
+    bool     searching;
+    bool     cal_fail;
+    bool     lost_lock;
+    bool     end_stop;
+    uint8_t  band;
+    uint8_t  state;
+    uint16_t trim;
 };
 
 struct achtileclock_band {
-    uint8_t code;
-    bool    valid;
+    uint8_t  code;
+    bool     valid;
+    uint16_t trim;
+    int16_t  drift;
 };
 
 extern const uint8_t achtileclock_default_pump[ACHTILECLOCK_SETTINGS];
@@ -111,6 +143,14 @@ enum achtileclock_result achtileclock_read_status(struct achtileclock *device,
 
 enum achtileclock_result achtileclock_read_bands(struct achtileclock *device,
                                                  struct achtileclock_band bands[ACHTILECLOCK_SETTINGS]);
+
+enum achtileclock_result achtileclock_read_trim(struct achtileclock *device, uint16_t *trim);
+
+enum achtileclock_result achtileclock_read_end_stop(struct achtileclock *device, bool *end_stop);
+
+enum achtileclock_result achtileclock_clear_end_stop(struct achtileclock *device);
+
+enum achtileclock_result achtileclock_read_drift(struct achtileclock *device, int16_t *drift);
 
 const char *achtileclock_result_name(enum achtileclock_result result);
 
