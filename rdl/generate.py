@@ -108,8 +108,9 @@ def generate(folder=ROOT, source=ROOT / SOURCE):
 
 def main(arguments):
     folder = Path(arguments[0]) if arguments else ROOT
+    source = Path(arguments[1]) if len(arguments) > 1 else ROOT / SOURCE
     try:
-        written = generate(folder)
+        written = generate(folder, source)
     except GenerateError as error:
         print(f"registers not generated: {error}", file=sys.stderr)
         return 1
