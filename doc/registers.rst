@@ -51,89 +51,69 @@ release. code follows a write to the current PUMP_TABLE entry one cycle later.
 2. Registers
 ============
 
+The register map is described once in SystemRDL under rdl/. ``make
+registers`` generates from that description the driver's C header, the
+register document *achtileclock address map* and an IP-XACT view, and the
+unit tests fail when any of them differs from a fresh generation. The field
+tables of every register, with bits, access and reset values, are given in
+*achtileclock address map* and are not repeated here.
+
 All registers are 32 bits wide at word addresses. Reserved bits read as 0
 and are ignored on write. pslverr is asserted for an address that is not
-listed and for a CTRL write whose setting is above 12. Such a write changes
-nothing. The register map is given below.
+listed, for a CTRL write whose setting is above 12 and for a BAND_TABLE
+write whose trim is above 960. Such a write changes nothing. The registers
+are listed below.
 
-==============  ===============  ========================================
+==============  ===============  ==============================================
 Address         Name             Content
-==============  ===============  ========================================
-0x00            CTRL             Setting, warm and enable
-0x04            STATUS           Lock, search and failure flags, band
-0x10 + 4 k      BAND_TABLE[k]    Stored band code for N = 12 + k
+==============  ===============  ==============================================
+0x00            CTRL             Setting, warm, enable and track
+0x04            STATUS           Lock and failure flags, end stop, band, state
+                                 and trim
+0x08            DRIFT            Tracking steps taken in LOCKED
+0x10 + 4 k      BAND_TABLE[k]    Stored band, trim and drift for N = 12 + k
 0x50 + 4 k      PUMP_TABLE[k]    Pump code for N = 12 + k
-==============  ===============  ========================================
+==============  ===============  ==============================================
 
 The index k runs from 0 to 12, so BAND_TABLE ends at 0x40 and PUMP_TABLE
-at 0x80.
+at 0x80. The description names the pump entries PUMP_TABLE_0 to
+PUMP_TABLE_12, because each entry has its own reset value (12 + k).
 
-2.1 CTRL
---------
+2.1 Control
+-----------
 
 Every write to CTRL with a legal setting is a setting write. It restarts the
-sequencer as described in section 3, even when the value is unchanged. The
-fields of CTRL are listed below.
+sequencer as described in section 3, even when the value is unchanged. track
+is set at reset and turns on the centring and tracking of the fine trim and
+the drift-aware presets. With track clear the sequencer runs without them,
+and the trim stays at 480. The driver sets track on every CTRL write.
 
-=========  =======  ======  =====  ===========================================
-Field      Bits     Access  Reset  Meaning
-=========  =======  ======  =====  ===========================================
-enable     0        RW      0      0 holds the PFD and divider in reset
-warm       1        RW      0      Enter SETTLE directly when the stored code
-                                   of the new setting is valid
-setting    11:8     RW      0      N = 12 + setting, legal values 0 to 12
-=========  =======  ======  =====  ===========================================
+2.2 Status and drift
+--------------------
 
-2.2 STATUS
+Writing 1 to lost_lock (bit 3) or end_stop (bit 4) of STATUS clears that
+bit, and every other bit of STATUS ignores writes. A setting write leaves
+both set, so firmware can retune without losing the record. An event in the
+cycle of a clearing write wins, so the bit stays set. cal_fail follows every
+limit of section 3.2, not only a failed band search. A loop whose fb count
+never matches in SETTLE, for example with fb lost, also raises it after 1024
+cycles.
+
+end_stop is set when tracking in LOCKED would step the trim past 0 or 960.
+The trim then holds and lock stays asserted, so firmware can relock at a
+convenient time. DRIFT counts each tracking step in LOCKED, +1 up and -1
+down, as a 10-bit two's complement value that wraps modulo 1024. Centring
+steps are not counted.
+
+2.3 Tables
 ----------
 
-STATUS reports the sequencer. Writing 1 to bit 3 clears lost_lock, and every
-other bit ignores writes. A setting write leaves lost_lock set, so firmware
-can retune without losing the record of an earlier loss of lock. The fields
-of STATUS are listed below.
-
-==========  =======  ======  =====  ==========================================
-Field       Bits     Access  Reset  Meaning
-==========  =======  ======  =====  ==========================================
-lock        0        RO      0      State is LOCKED
-searching   1        RO      0      State is PRESET or SEARCH
-cal_fail    2        RO      0      State is FAIL, cleared by a setting write
-lost_lock   3        W1C     0      Set on every loss of lock
-band        12:8     RO      16     Band code on the band DAC
-state       18:16    RO      0      Sequencer state, encoded as in table 3.1
-==========  =======  ======  =====  ==========================================
-
-cal_fail follows every limit of section 3.2, not only a failed band search.
-A loop whose fb count never matches in SETTLE, for example with fb lost,
-also raises it after 1024 cycles.
-
-2.3 BAND_TABLE
---------------
-
-BAND_TABLE[k] keeps the band code found for setting k. The sequencer writes
-the entry of the current setting, with valid set, each time it enters
-LOCKED. Firmware can preload or clear an entry, and a bus write wins over the
-sequencer in the same cycle. The fields of each entry are listed below.
-
-==========  =======  ======  =====  ==========================================
-Field       Bits     Access  Reset  Meaning
-==========  =======  ======  =====  ==========================================
-code        4:0      RW      0      Band code
-valid       8        RW      0      code holds a band found or preloaded
-==========  =======  ======  =====  ==========================================
-
-2.4 PUMP_TABLE
---------------
-
-PUMP_TABLE[k] sets the pump current for setting k as code x 1.5 uA, and the
-reset value keeps the current in proportion to N. The field of each entry is
-listed below.
-
-==========  =======  ======  ======  =========================================
-Field       Bits     Access  Reset   Meaning
-==========  =======  ======  ======  =========================================
-code        4:0      RW      12 + k  Pump current code
-==========  =======  ======  ======  =========================================
+The sequencer rewrites the BAND_TABLE entry of the current setting, with
+valid set, on entry to LOCKED and whenever the band or trim changes in
+LOCKED. Firmware can preload or clear an entry, and a bus write wins over
+the sequencer in the same cycle. A cleared entry holds valid 0, trim 480 and
+drift 0, as after reset. PUMP_TABLE[k] sets the pump current for setting k
+as code x 1.5 uA, and its reset value keeps the current in proportion to N.
 
 3. Sequencer
 ============

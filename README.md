@@ -241,6 +241,7 @@ Further design runs, outside CI, are listed below.
 | wire_load | every bench at every corner with every wire load doubled, and its table |
 | flow | the logic through the stock OpenROAD flow into `build/flow` |
 | bringup | the C bring-up driver and its cases on the model in Verilator (also in `make test`) |
+| registers | the C header, register document and IP-XACT view from the SystemRDL description |
 
 `bash .ci/run` does what CI does: set-up, build, `make test` beside
 `signoff run signoff/achtileclock.toml`, and the pending list.
@@ -272,6 +273,7 @@ The table below lists where each view lives.
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the parents divider and achtileclock |
 | rtl/ | synthesisable SystemVerilog of the band-selection logic |
+| rdl/ | SystemRDL description of the register map and its generator |
 | flow/ | the logic's OpenROAD flow settings, constraints and run script |
 | sw/ | C bring-up driver, and its harness on the model through DPI |
 | benches/ | command benches of the sign-off and the preset-release bench |

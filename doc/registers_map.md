@@ -115,7 +115,8 @@ flags take writes, where 1 clears.</p>
 
 #### lost_lock field
 
-<p>Set on every loss of lock, kept over setting writes</p>
+<p>Set on every loss of lock, kept over setting writes. A loss of
+lock in the cycle of a clearing write leaves it set.</p>
 
 #### end_stop field
 
