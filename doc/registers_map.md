@@ -129,7 +129,8 @@ lock in the cycle of a clearing write leaves it set.</p>
 
 #### state field
 
-<p>Sequencer state</p>
+<p>Sequencer state: RESET 0, PRESET 1, SEARCH 2, SETTLE 3,
+LOCKED 4, FAIL 5, CENTRE 6</p>
 
 #### trim field
 
