@@ -19,6 +19,12 @@ wait for the sequencer is a poll of STATUS followed by ``poll_cycles``
 reference cycles (8 after ``achtileclock_init``), and every timeout is a
 budget counted in polls.
 
+Every register offset, field position, mask and reset value that the driver
+uses comes from ``sw/achtileclock_regs.h``, which ``make registers``
+generates from the SystemRDL description of the register map. The driver
+sets CTRL.track on every CTRL write, so the fine trim always centres and
+tracks.
+
 The driver keeps its state in ``struct achtileclock``, which the caller
 allocates. It holds the bus, the setting last requested, whether the loop has
 been enabled, the polls used by the last wait and the retries made by the last
@@ -37,8 +43,10 @@ The calls are listed below. Each returns an ``enum achtileclock_result``, and
 ==============================  ============================================================
 Call                            Action
 ==============================  ============================================================
-achtileclock_init               CTRL = 0 (enable clear, setting 0), clear STATUS.lost_lock,
-                                and clear every BAND_TABLE entry when ``clear_bands`` is set
+achtileclock_init               CTRL with enable clear, setting 0 and track set, clear
+                                STATUS.lost_lock and STATUS.end_stop, and reset every
+                                BAND_TABLE entry (valid 0, trim 480, drift 0) when
+                                ``clear_bands`` is set
 achtileclock_set_pump_table     Write 13 pump codes, one a setting. Every code is checked
                                 before the first write. ``achtileclock_default_pump`` holds
                                 the reset table (12 + k)
@@ -47,8 +55,13 @@ achtileclock_lock               Setting write with enable set and warm as asked,
 achtileclock_service            Check for a loss of lock. After a loss, or with lock low,
                                 retune from band 16
 achtileclock_read_status        STATUS decoded into lock, searching, cal_fail, lost_lock,
-                                band and state
-achtileclock_read_bands         The 13 BAND_TABLE entries as code and valid
+                                end_stop, band, state and trim
+achtileclock_read_bands         The 13 BAND_TABLE entries as code, valid, trim and signed
+                                drift
+achtileclock_read_trim          STATUS.trim, the fine trim code on the DAC
+achtileclock_read_end_stop      STATUS.end_stop, set when tracking met the end of the trim
+achtileclock_clear_end_stop     Write 1 to STATUS.end_stop alone, leaving lost_lock as it is
+achtileclock_read_drift         DRIFT as a signed value from -512 to 511
 ==============================  ============================================================
 
 The error codes are listed below. Every refused argument returns before the
