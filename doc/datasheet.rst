@@ -178,19 +178,22 @@ specification's 4 ps limit, and below 2.3 ps rms for the 3 ps stretch row.
 The APB slave runs on the reference clock. The registers are 32 bits wide
 at word addresses, reserved bits read as 0, and pslverr is asserted for an
 unmapped address and for a CTRL write whose setting is above 12. The full
-description is in achtileclock logic and register map (doc/registers.rst),
+description is in achtileclock logic and register map,
 sections 2 and 3. The map is listed below.
 
 ==============  =============  =========================================
 Address         Name           Content
 ==============  =============  =========================================
-0x00            CTRL           Setting, warm and enable
-0x04            STATUS         Lock, search and failure flags, band
-0x10 + 4 k      BAND_TABLE[k]  Stored band code for N = 12 + k
+0x00            CTRL           Setting, warm, enable and tracking
+0x04            STATUS         Flags, band, state and trim
+0x08            DRIFT          Tracking steps taken in LOCKED
+0x10 + 4 k      BAND_TABLE[k]  Band, trim and drift stored for N = 12 + k
 0x50 + 4 k      PUMP_TABLE[k]  Pump code for N = 12 + k
 ==============  =============  =========================================
 
-The index k runs from 0 to 12. The fields are listed below.
+The index k runs from 0 to 12. The fields are listed below. The register
+description in SystemRDL is the source of the C header, the address map
+document and the IP-XACT view, and a test holds the RTL to it.
 
 ==============  ==========  =====  ======  ======  ==================================
 Register        Field       Bits   Access  Reset   Meaning
@@ -199,22 +202,34 @@ CTRL            enable      0      RW      0       0 holds the PFD and divider i
                                                    reset
 CTRL            warm        1      RW      0       Enter SETTLE directly when the
                                                    stored code is valid
+CTRL            track       2      RW      1       Centring, tracking and
+                                                   drift-aware presets
 CTRL            setting     11:8   RW      0       N = 12 + setting, 0 to 12
 STATUS          lock        0      RO      0       State is LOCKED
-STATUS          searching   1      RO      0       State is PRESET or SEARCH
+STATUS          searching   1      RO      0       State is PRESET, SEARCH or
+                                                   CENTRE
 STATUS          cal_fail    2      RO      0       State is FAIL
 STATUS          lost_lock   3      W1C     0       Set on every loss of lock
+STATUS          end_stop    4      W1C     0       Tracking met the trim's end
 STATUS          band        12:8   RO      16      Band code on the band DAC
 STATUS          state       18:16  RO      0       Sequencer state
+STATUS          trim        29:20  RO      480     Fine trim code
+DRIFT           drift       9:0    RO      0       Tracking steps, two's
+                                                   complement, modulo 1024
 BAND_TABLE[k]   code        4:0    RW      0       Band code
 BAND_TABLE[k]   valid       8      RW      0       code holds a band found or
                                                    preloaded
+BAND_TABLE[k]   trim        21:12  RW      480     Trim code, 0 to 960
+BAND_TABLE[k]   drift       31:22  RW      0       DRIFT when the entry was
+                                                   written
 PUMP_TABLE[k]   code        4:0    RW      12 + k  Pump current code x 1.5 uA
 ==============  ==========  =====  ======  ======  ==================================
 
 A CTRL write with a legal setting restarts the sequencer, even with an
-unchanged value. The sequencer writes BAND_TABLE of the current setting each
-time it enters LOCKED, and a bus write wins in the same cycle.
+unchanged value. A BAND_TABLE write with a trim above 960 is refused with
+pslverr and changes nothing. The sequencer writes the entry of the current
+setting each time it enters LOCKED and at every tracking step, and a bus
+write wins in the same cycle.
 
 4. Operation
 ============

@@ -510,10 +510,6 @@ def problems(plan, results):
     return found
 
 
-def tracking_rtl(rtl):
-    return any(name == "trim" for _, _, name in logic_ports(rtl))
-
-
 @pytest.fixture(scope="module")
 def rtl_results(register_map, tmp_path_factory):
     plan = build_plan(register_map)
@@ -526,26 +522,16 @@ def group_problems(plan, results, group):
     return problems(sub, {number: results.get(index) for number, index in enumerate(keep)})
 
 
-# The RTL of this tree predates the tracking registers until the logic with
-# the fine trim lands, so these checks are expected to fail on it and must
-# pass once achtileclock_logic has its trim port.
-old_rtl = pytest.mark.xfail(not tracking_rtl(RTL), strict=True,
-                            reason="achtileclock_logic has no trim port, so the RTL predates this map")
-
-
-@old_rtl
 def test_rtl_reset_values(rtl_results):
     plan, results = rtl_results
     assert group_problems(plan, results, "reset") == []
 
 
-@old_rtl
 def test_rtl_read_write_fields(rtl_results):
     plan, results = rtl_results
     assert group_problems(plan, results, "fields") == []
 
 
-@old_rtl
 def test_rtl_refused_writes(rtl_results):
     plan, results = rtl_results
     assert group_problems(plan, results, "refused") == []

@@ -107,7 +107,7 @@ flags take writes, where 1 clears.</p>
 
 #### searching field
 
-<p>State is PRESET or SEARCH</p>
+<p>State is PRESET, SEARCH or CENTRE</p>
 
 #### cal_fail field
 
