@@ -35,6 +35,9 @@ module achtileclock_model;
 
   logic        above;
   logic        below;
+  logic        inner_above;
+  logic        inner_below;
+  logic [9:0]  trim;
   logic        fb;
   logic        fb_logic = 1'b0;
   logic [4:0]  band;
@@ -69,16 +72,19 @@ module achtileclock_model;
     .prdata  (prdata),
     .pready  (pready),
     .pslverr (pslverr),
-    .above   (above),
-    .below   (below),
-    .fb      (fb_logic),
+    .above       (above),
+    .below       (below),
+    .inner_above (inner_above),
+    .inner_below (inner_below),
+    .fb          (fb_logic),
     .band    (band),
     .code    (code),
     .n       (n),
     .pfd_rst (pfd_rst),
     .div_rst (div_rst),
     .preset  (preset),
-    .lock    (lock)
+    .lock    (lock),
+    .trim    (trim)
   );
 
   pfd pfd_block (
@@ -108,6 +114,7 @@ module achtileclock_model;
 
   ring ring_block (
     .band              (band),
+    .trim              (trim),
     .trajectory        (trajectory),
     .trajectory_serial (trajectory_serial),
     .align_serial      (align_serial),
@@ -125,8 +132,10 @@ module achtileclock_model;
   window_comp comparator (
     .ref_clk    (ref_clk),
     .trajectory (trajectory),
-    .above      (above),
-    .below      (below)
+    .above       (above),
+    .below       (below),
+    .inner_above (inner_above),
+    .inner_below (inner_below)
   );
 
   // ---------------------------------------------------------------------------
@@ -208,6 +217,8 @@ module achtileclock_model;
   real         rise_vctrl;
   real         rise_vc1;
   logic [1:0]  samples [3] = '{IN, IN, IN};
+  logic [1:0]  inner_sample = IN;
+  bit          hold_armed = 1'b0;
   bit          reset_seen = 1'b1;
   int          settled = 0;
 
@@ -226,6 +237,7 @@ module achtileclock_model;
     samples[0] = samples[1];
     samples[1] = samples[2];
     samples[2] = {above, below};
+    inner_sample = {inner_above, inner_below};
   end
 
   always @(negedge ref_clk)
@@ -252,10 +264,17 @@ module achtileclock_model;
     state_now  = dut.state;
     written    = (cycle == written_cycle);
 
-    $fdisplay(fd_trace, "%0d %.12e %0d %0d %0d %0d %0d %0d %0d %0d %s %.6f %.6f %0d %0d",
+    $fdisplay(fd_trace, "%0d %.12e %0d %0d %0d %0d %0d %0d %0d %0d %s %.6f %.6f %0d %0d %0d %0d %0d %.4f",
               cycle, rise_time, dut.registers.setting, n, band, state_now, lock, preset,
-              dut.cal_fail, written, error_text, rise_vctrl, rise_vc1, samples[2][1], samples[2][0]);
+              dut.cal_fail, written, error_text, rise_vctrl, rise_vc1, samples[2][1], samples[2][0],
+              inner_sample[1], inner_sample[0], trim, ring_block.temperature_at(rise_time));
     check_rails(rise_vctrl, rise_vc1);
+
+    // Lock held while armed
+    if (hold_armed)
+      assert (lock)
+        else $fatal(1, "model assertion failed at %.6e s: lock dropped at cycle %0d while held, %.2f C",
+                    now(), cycle, ring_block.temperature_at(rise_time));
 
     // Band step or loss of lock in LOCKED
     if (last_state == LOCKED && !written && !reset_seen && (band != last_band || state_now != LOCKED)) begin
@@ -335,7 +354,10 @@ module achtileclock_model;
     after_rises(1);
     penable = 1'b1;
     after_rises(1);
-    if (address == 8'h00 && data[11:8] < 4'd13 && rst_n) written_cycle = cycle_at(position - 1);
+    if (address == 8'h00 && data[11:8] < 4'd13 && rst_n) begin
+      written_cycle = cycle_at(position - 1);
+      hold_armed    = 1'b0;
+    end
     psel    = 1'b0;
     penable = 1'b0;
     pwrite  = 1'b0;
@@ -372,10 +394,29 @@ module achtileclock_model;
     $display("ring offset %.6e from cycle %0d", relative, cycle);
   endtask
 
+  // The ramp starts just after the next rising edge of ref, like a ring
+  // offset.
+  task automatic temperature_ramp(real rate_k_per_us, real target);
+    real start;
+    after_rises(1);
+    if (target < TEMP_LOW || target > TEMP_HIGH)
+      $fatal(1, "model assertion failed: temperature %.2f C outside %.0f to %.0f C", target, TEMP_LOW, TEMP_HIGH);
+    if (!has_far && target != temp)
+      $fatal(1, "model assertion failed: temperature %.2f C asked, and the parameters hold no far-end table", target);
+    start = ring_block.temperature_at(now());
+    ring_block.set_ramp(rate_k_per_us * 1e6, target);
+    if (rate_k_per_us == 0.0)
+      $display("temperature %.2f C from cycle %0d", target, cycle);
+    else
+      $display("temperature ramp %.2f to %.2f C at %.4f K/us from cycle %0d, %0d cycles", start, target,
+               rate_k_per_us, cycle, int'($ceil(magnitude(target - start) / (rate_k_per_us * 1e6) / t_ref)));
+  endtask
+
   // ---------------------------------------------------------------------------
   // Commands
   // ---------------------------------------------------------------------------
   task automatic reset_logic();
+    hold_armed = 1'b0;
     rst_n = 1'b0;
     after_rises(4);
     rst_n = 1'b1;
@@ -463,6 +504,23 @@ module achtileclock_model;
         "ring_offset":
           if (words.size() != 2 || !to_real(words[1], value) || magnitude(value) >= 0.05) good = 1'b0;
           else ring_offset(value);
+        "temperature":
+          if (words.size() != 2 || !to_real(words[1], value)) good = 1'b0;
+          else temperature_ramp(0.0, value);
+        "ramp":
+          if (words.size() != 3 || !to_real(words[1], value) || !to_real(words[2], second) || value <= 0.0)
+            good = 1'b0;
+          else temperature_ramp(value, second);
+        "hold_lock":
+          if (words.size() != 1) good = 1'b0;
+          else begin
+            after_rises(1);
+            if (!lock) $fatal(1, "model assertion failed at %.6e s: hold_lock without lock", now());
+            hold_armed = 1'b1;
+          end
+        "release_lock":
+          if (words.size() != 1) good = 1'b0;
+          else hold_armed = 1'b0;
         "fb_skip":
           if (words.size() != 2 || !to_count(words[1], count)) good = 1'b0;
           else skip_left = count;
@@ -497,10 +555,12 @@ module achtileclock_model;
     problem = load(params_path);
     if (problem != "") $fatal(1, "parameters: %s", problem);
     $display("model corner %s, %0d control points", corner, points);
+    ring_block.set_ramp(0.0, temp);
 
     fd_trace = $fopen(trace_path, "w");
     if (fd_trace == 0) $fatal(1, "cannot write the trace %s", trace_path);
-    $fdisplay(fd_trace, "cycle time_s setting n band state lock preset cal_fail written phase_error_s vctrl_v vc1_v above below");
+    $fdisplay(fd_trace, "%s%s", "cycle time_s setting n band state lock preset cal_fail written phase_error_s ",
+              "vctrl_v vc1_v above below inner_above inner_below trim temp_c");
 
     // Power-on reset, with the filter at vmid
     rst_n = 1'b0;

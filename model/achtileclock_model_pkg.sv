@@ -8,6 +8,7 @@ package achtileclock_model_pkg;
   localparam int BANDS      = 32;
   localparam int CODES      = 32;
   localparam int MAX_POINTS = 256;
+  localparam int TRIM_MID   = 480;
 
   // ---------------------------------------------------------------------------
   // Parameters, read at run time
@@ -23,11 +24,22 @@ package achtileclock_model_pkg;
   real   vh;
   real   pfd_reset;
   real   div_delay;
+  real   dead;
+  real   trim_step;
   real   pump_up   [CODES];
   real   pump_dn   [CODES];
   int    points;
   real   vctrl_points [MAX_POINTS];
   real   band_freq    [BANDS][MAX_POINTS];
+
+  // Far end of the temperature range, optional as a group
+  localparam real TEMP_LOW  = -40.0;
+  localparam real TEMP_HIGH = 125.0;
+  bit    has_far = 1'b0;
+  real   temp;
+  real   far_temp;
+  real   far_freq     [BANDS][MAX_POINTS];
+  bit    far_seen     [BANDS];
 
   // derived
   real   t_ref;
@@ -149,20 +161,22 @@ package achtileclock_model_pkg;
     int     band;
     bit     seen [string];
     bit     band_seen [BANDS];
-    string  scalars [10] = '{"vdd", "f_ref", "r", "c1", "c2", "vmid", "vl", "vh",
-                             "pfd_reset", "div_delay"};
+    string  scalars [13] = '{"vdd", "f_ref", "r", "c1", "c2", "vmid", "vl", "vh",
+                             "pfd_reset", "div_delay", "dead", "trim_step", "temp"};
 
     fd = $fopen(path, "r");
     if (fd == 0) return {"cannot open ", path};
     points = 0;
+    has_far = 1'b0;
     foreach (band_seen[i]) band_seen[i] = 1'b0;
+    foreach (far_seen[i]) far_seen[i] = 1'b0;
 
     while ($fgets(line, fd) > 0) begin
       line_number++;
       where = $sformatf("%s:%0d", path, line_number);
       words = split(line);
       if (words.size() == 0) continue;
-      if (words[0] != "band_freq" && seen.exists(words[0])) begin
+      if (words[0] != "band_freq" && words[0] != "far_freq" && seen.exists(words[0])) begin
         $fclose(fd);
         return {where, ": ", words[0], " given twice"};
       end
@@ -173,7 +187,8 @@ package achtileclock_model_pkg;
         "corner":
           if (words.size() != 2) problem = "corner needs one word";
           else corner = words[1];
-        "vdd", "f_ref", "r", "c1", "c2", "vmid", "vl", "vh", "pfd_reset", "div_delay": begin
+        "vdd", "f_ref", "r", "c1", "c2", "vmid", "vl", "vh", "pfd_reset", "div_delay",
+        "dead", "trim_step", "temp", "far_temp": begin
           problem = read_values(words, 1, 1, values);
           value = values[0];
           case (words[0])
@@ -186,7 +201,11 @@ package achtileclock_model_pkg;
             "vl":        vl        = value;
             "vh":        vh        = value;
             "pfd_reset": pfd_reset = value;
-            default:     div_delay = value;
+            "div_delay": div_delay = value;
+            "dead":      dead      = value;
+            "trim_step": trim_step = value;
+            "temp":      temp      = value;
+            default:     far_temp  = value;
           endcase
         end
         "pump_up": begin
@@ -221,6 +240,19 @@ package achtileclock_model_pkg;
             for (int i = 0; i < points; i++) band_freq[band][i] = values[i];
           end
         end
+        "far_freq": begin
+          if (points == 0)
+            problem = "far_freq before vctrl_points";
+          else if (words.size() < 2 || $sscanf(words[1], "%d", band) != 1 || band < 0 || band >= BANDS)
+            problem = "far_freq needs a band number from 0 to 31";
+          else if (far_seen[band])
+            problem = $sformatf("far_freq %0d given twice", band);
+          else begin
+            far_seen[band] = 1'b1;
+            problem = read_values(words, 2, points, values);
+            for (int i = 0; i < points; i++) far_freq[band][i] = values[i];
+          end
+        end
         default:
           problem = {"unknown entry ", words[0]};
       endcase
@@ -245,6 +277,22 @@ package achtileclock_model_pkg;
     if (div_delay < 0.0) return {path, ": div_delay is negative"};
     if (!(vl > 0.0 && vl < vmid && vmid < vh && vh < vdd))
       return {path, ": trip points must lie as 0 < vl < vmid < vh < vdd"};
+    if (!(dead > 0.0 && vmid - dead > vl && vmid + dead < vh))
+      return {path, ": dead must be above zero and keep vmid +- dead inside vl to vh"};
+    if (trim_step <= 0.0) return {path, ": trim_step must be above zero"};
+
+    if (temp < TEMP_LOW || temp > TEMP_HIGH)
+      return $sformatf("%s: temp %.1f C outside %.0f to %.0f C", path, temp, TEMP_LOW, TEMP_HIGH);
+
+    // Far-end table
+    has_far = seen.exists("far_temp") || seen.exists("far_freq");
+    if (has_far) begin
+      if (!seen.exists("far_temp") || !seen.exists("far_freq"))
+        return {path, ": a far-end table needs far_temp and far_freq together"};
+      if (far_temp < TEMP_LOW || far_temp > TEMP_HIGH)
+        return $sformatf("%s: far_temp %.1f C outside %.0f to %.0f C", path, far_temp, TEMP_LOW, TEMP_HIGH);
+      if (far_temp == temp) return {path, ": far_temp equals temp"};
+    end
 
     t_ref       = 1.0 / f_ref;
     tau         = r * c1 * c2 / (c1 + c2);

@@ -2,6 +2,7 @@
 # harness.py  build and run the real-number model
 # ---------------------------------------------------------------------------
 import math
+import os
 import subprocess
 from pathlib import Path
 
@@ -15,8 +16,8 @@ TOP = "achtileclock_model"
 PACKAGE = "achtileclock_model_pkg.sv"
 
 TRACE_COLUMNS = ("cycle time_s setting n band state lock preset cal_fail written "
-                 "phase_error_s vctrl_v vc1_v above below").split()
-FLOAT_COLUMNS = {"time_s", "phase_error_s", "vctrl_v", "vc1_v"}
+                 "phase_error_s vctrl_v vc1_v above below inner_above inner_below trim temp_c").split()
+FLOAT_COLUMNS = {"time_s", "phase_error_s", "vctrl_v", "vc1_v", "temp_c"}
 
 FINISHED = "model finished after"
 FAILURES = ("model assertion failed", "%Error", "%Fatal")
@@ -27,9 +28,14 @@ class ModelError(RuntimeError):
 
 
 def sources(root=None):
+    """Model sources, package first, then the logic's.
+
+    ACHTILECLOCK_RTL, when set, names another folder of logic sources to
+    build against, for a logic still being written in another tree.
+    """
     root = Path(root or ROOT)
     model = sorted((root / "model").glob("*.sv"), key=lambda path: (path.name != PACKAGE, path.name))
-    rtl = sorted((root / "rtl").glob("*.sv"))
+    rtl = sorted(Path(os.environ.get("ACHTILECLOCK_RTL") or root / "rtl").resolve().glob("*.sv"))
     if not rtl or model[:1] != [root / "model" / PACKAGE]:
         raise ModelError(f"model or rtl sources missing under {root}")
     return model + rtl

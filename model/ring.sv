@@ -5,6 +5,7 @@
 
 module ring (
   input  logic [4:0]                          band,
+  input  logic [9:0]                          trim,
   input  achtileclock_model_pkg::trajectory_t trajectory,
   input  int                                  trajectory_serial,
   input  int                                  align_serial,
@@ -25,6 +26,7 @@ module ring (
 
   trajectory_t path;
   int          path_band = 16;
+  int          path_trim = TRIM_MID;
   // Relative offset of the whole table, 0 unless a command sets it: a run
   // compared with a transistor run whose ring is measured off the table.
   real         offset = 0.0;
@@ -33,23 +35,81 @@ module ring (
   bit          running = 1'b0;
   int unsigned epoch = 0;
 
+  // A band that the far-end table lacks, found while integrating
+  int          missing_band = -1;
+  real         missing_temp;
+
+  // Temperature ramp, from ramp_temp at ramp_time towards ramp_target
+  real         ramp_time = 0.0;
+  real         ramp_temp;
+  real         ramp_rate = 0.0;
+  real         ramp_target;
+
   initial clk = 1'b0;
 
   // ---------------------------------------------------------------------------
   // Frequency and phase
   // ---------------------------------------------------------------------------
-  function automatic real frequency(int code, real v);
+  function automatic real temperature_at(real t);
+    real moved = ramp_rate * (t - ramp_time);
+    if (ramp_rate == 0.0 || t <= ramp_time) return ramp_temp;
+    if (magnitude(moved) >= magnitude(ramp_target - ramp_temp)) return ramp_target;
+    return ramp_temp + moved;
+  endfunction
+
+  // One band's curve at the given temperature, the near and far tables
+  // interpolated linearly in temperature
+  function automatic real band_curve(int code, int i, real v, real celsius);
+    real share;
+    real near;
+    real far;
+    share = (v - vctrl_points[i]) / (vctrl_points[i + 1] - vctrl_points[i]);
+    near  = band_freq[code][i] + (band_freq[code][i + 1] - band_freq[code][i]) * share;
+    if (!has_far || celsius == temp) return near;
+    if (!far_seen[code]) begin
+      missing_band = code;
+      missing_temp = celsius;
+    end
+    far = far_freq[code][i] + (far_freq[code][i + 1] - far_freq[code][i]) * share;
+    return near + (far - near) * (celsius - temp) / (far_temp - temp);
+  endfunction
+
+  // Bands past 0 or 31 continue the nearest two
+  function automatic real extended_curve(int code, int i, real v, real celsius);
+    real last;
+    if (code < 0) begin
+      last = band_curve(0, i, v, celsius);
+      return last + code * (band_curve(1, i, v, celsius) - last);
+    end
+    if (code > BANDS - 1) begin
+      last = band_curve(BANDS - 1, i, v, celsius);
+      return last + (code - BANDS + 1) * (last - band_curve(BANDS - 2, i, v, celsius));
+    end
+    return band_curve(code, i, v, celsius);
+  endfunction
+
+  // The trim adds (trim - 480) x trim_step band units of current, taken as
+  // linear between the curves of the two bands around that position at the
+  // same vctrl. trim_step is a stand-in (1/96) until the oscillator bench
+  // measures the trim's step per code.
+  function automatic real frequency(int code, int trim_code, real v, real celsius);
     int  i = 0;
+    real position;
+    int  lower;
+    real share;
     real f;
     while (i < points - 2 && v >= vctrl_points[i + 1]) i++;
-    f = band_freq[code][i] + (band_freq[code][i + 1] - band_freq[code][i]) *
-        (v - vctrl_points[i]) / (vctrl_points[i + 1] - vctrl_points[i]);
+    position = code + (trim_code - TRIM_MID) * trim_step;
+    lower    = int'($floor(position));
+    share    = position - lower;
+    f = extended_curve(lower, i, v, celsius);
+    if (share != 0.0) f += share * (extended_curve(lower + 1, i, v, celsius) - f);
     f = f * (1.0 + offset);
     return (f > FLOOR) ? f : FLOOR;
   endfunction
 
   function automatic real rate(real t);
-    return frequency(path_band, vctrl_at(path, t));
+    return frequency(path_band, path_trim, vctrl_at(path, t), temperature_at(t));
   endfunction
 
   function automatic real cycles(real from, real to);
@@ -85,9 +145,16 @@ module ring (
   // ---------------------------------------------------------------------------
   // Edges
   // ---------------------------------------------------------------------------
+  task automatic check_table();
+    if (missing_band >= 0)
+      $fatal(1, "model assertion failed at %.6e s: band %0d is not in the far-end table, needed at %.2f C",
+             now(), missing_band, missing_temp);
+  endtask
+
   task automatic advance(real t);
     anchor_phase += cycles(anchor_time, t);
     anchor_time   = t;
+    check_table();
   endtask
 
   task automatic arm();
@@ -98,6 +165,7 @@ module ring (
     mine   = epoch;
     target = (anchor_phase < 0.5) ? 0.5 : 1.0;
     when   = edge_time(target - anchor_phase);
+    check_table();
     fork
       begin
         #((when - now()) * TICKS);
@@ -119,6 +187,7 @@ module ring (
     else anchor_time = trajectory.start;
     path      = trajectory;
     path_band = int'(band);
+    path_trim = int'(trim);
     running   = 1'b1;
     arm();
   end
@@ -129,6 +198,24 @@ module ring (
       path_band = int'(band);
       arm();
     end
+
+  always @(trim)
+    if (running) begin
+      advance(now());
+      path_trim = int'(trim);
+      arm();
+    end
+
+  // A new ramp starts from the temperature reached now. A rate of zero sets
+  // the target at once.
+  task automatic set_ramp(real rate_k_per_s, real target);
+    if (running) advance(now());
+    ramp_temp   = (rate_k_per_s == 0.0) ? target : temperature_at(now());
+    ramp_time   = now();
+    ramp_target = target;
+    ramp_rate   = (target >= ramp_temp) ? magnitude(rate_k_per_s) : -magnitude(rate_k_per_s);
+    if (running) arm();
+  endtask
 
   task automatic set_offset(real relative);
     if (running) advance(now());
