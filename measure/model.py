@@ -11,9 +11,10 @@ import numpy as np
 from measure import MeasureError
 
 COLUMNS = ("cycle", "time_s", "setting", "n", "band", "state", "lock", "preset",
-           "cal_fail", "written", "phase_error_s", "vctrl_v", "vc1_v", "above", "below")
+           "cal_fail", "written", "phase_error_s", "vctrl_v", "vc1_v", "above", "below",
+           "inner_above", "inner_below", "trim", "temp_c")
 WHOLE = ("cycle", "setting", "n", "band", "state", "lock", "preset", "cal_fail",
-         "written", "above", "below")
+         "written", "above", "below", "inner_above", "inner_below", "trim")
 
 RESET     = 0
 LOCKED    = 4

@@ -94,7 +94,7 @@ def test_params_refuse_wrong_lengths_and_signs(tmp_path):
 # Trace reader
 # ---------------------------------------------------------------------------
 HEADER = " ".join(harness.TRACE_COLUMNS)
-ROW = "5 2.2e-08 12 24 16 2 0 0 0 0 nan 0.35 0.35 0 0"
+ROW = "5 2.2e-08 12 24 16 2 0 0 0 0 nan 0.35 0.35 0 0 0 0 480 25.0"
 
 
 def test_trace_reader(tmp_path):
@@ -107,9 +107,9 @@ def test_trace_reader(tmp_path):
 @pytest.mark.parametrize("text, message", [
     (f"{ROW}\n", "header"),
     (f"{HEADER}\n", "no rows"),
-    (f"{HEADER}\n5 2.2e-08 12 24 16 2 0 0 0 0 nan 0.35 0.35 0\n", "14 columns"),
-    (f"{HEADER}\n5 2.2e-08 12 24 sixteen 2 0 0 0 0 nan 0.35 0.35 0 0\n", "band is not a number"),
-    (f"{HEADER}\n5 2.2e-08 12 24 16 2 0 0 0 0 nan inf 0.35 0 0\n", "not finite"),
+    (f"{HEADER}\n5 2.2e-08 12 24 16 2 0 0 0 0 nan 0.35 0.35 0 0 0 0 480\n", "18 columns"),
+    (f"{HEADER}\n5 2.2e-08 12 24 sixteen 2 0 0 0 0 nan 0.35 0.35 0 0 0 0 480 25.0\n", "band is not a number"),
+    (f"{HEADER}\n5 2.2e-08 12 24 16 2 0 0 0 0 nan inf 0.35 0 0 0 0 480 25.0\n", "not finite"),
 ])
 def test_trace_reader_refuses_garbled(tmp_path, text, message):
     path = tmp_path / "bad.trace"

@@ -30,7 +30,7 @@ def write_trace(path, segments, lead=2, reset_after=False):
     def add(setting, band, state, lock, written, error):
         nonlocal cycle
         values = [cycle, cycle * PERIOD, setting, setting + 12, band, state, lock, 0, 0,
-                  written, error, 0.35, 0.35, 0, 0]
+                  written, error, 0.35, 0.35, 0, 0, 0, 0, 480, 25.0]
         rows.append(" ".join(str(value) for value in values))
         cycle += 1
 
@@ -151,7 +151,7 @@ def test_no_write(tmp_path):
 @pytest.mark.parametrize("name, message", [
     ("model_missing_column.trace", "lacks vc1_v"),
     ("model_garbled_row.trace", ":4: cell that is not a number"),
-    ("model_short_row.trace", ":4: 14 cells"),
+    ("model_short_row.trace", ":4: 18 cells"),
     ("model_absent.trace", "no such file"),
 ])
 def test_bad_files(name, message):
