@@ -21,13 +21,17 @@ RESET_BENCH  = ROOT / "tests" / "logic" / "tb_reset.sv"
 # ---------------------------------------------------------------------------
 # Settings
 # ---------------------------------------------------------------------------
-RESET, PRESET, SEARCH, SETTLE, LOCKED, FAIL = range(6)
+RESET, PRESET, SEARCH, SETTLE, LOCKED, FAIL, CENTRE = range(7)
 
 CTRL          = 0x00
 STATUS        = 0x04
+DRIFT         = 0x08
 MID_BAND      = 16
 TOP_BAND      = 31
 TRIM_MID      = 480
+TRIM_MAX      = 960
+TRIM_PER_BAND = 96
+END_STOP_BIT  = 0x10
 SETTINGS      = 13
 N_MIN         = 12
 
@@ -44,9 +48,18 @@ WINDOW        = 32
 FAIL_RUN      = 2000
 EDGE_RUN      = 600
 
+# Tracking cases
+TRACK_STEP    = 32          # least reference cycles between tracking steps
+CENTRED_RUN   = 600         # after the first lock, for tracking to reach the dead band
+OFFSET        = 0.02        # ring offset that pushes vc1 out of the dead band
+TRACK_RUN     = 2500
+REST_RUN      = 2000
+END_MARGIN    = 2           # trim codes between the preset and the end stop
+RAMP_K_PER_US = 1.65
 
-def ctrl(setting, warm=False, enable=True):
-    return f"write 0x00 0x{(setting << 8) | (int(warm) << 1) | int(enable):08x}"
+
+def ctrl(setting, warm=False, enable=True, track=False):
+    return f"write 0x00 0x{(setting << 8) | (int(track) << 2) | (int(warm) << 1) | int(enable):08x}"
 
 
 def band_entry(setting):
@@ -419,6 +432,262 @@ def calibration_fails_below_band_0(bench, result):
 
 
 # ---------------------------------------------------------------------------
+# Tracking cases
+# ---------------------------------------------------------------------------
+# These write CTRL with track set. Each run goes on well past the first lock,
+# so that the centring and the first tracking steps are inside it.
+def fields(entry):
+    """Code, valid, trim and drift of a BAND_TABLE word."""
+    return entry & 0x1f, (entry >> 8) & 1, (entry >> 12) & 0x3ff, (entry >> 22) & 0x3ff
+
+
+def signed_drift(value):
+    value &= 0x3ff
+    return value - 1024 if value >= 512 else value
+
+
+def drift_preset(code, trim, difference):
+    """Band and trim that a preset loads for a drift difference since the entry."""
+    whole = int(math.copysign(math.floor(abs(difference) / TRIM_PER_BAND + 0.5), difference))
+    rest = difference - TRIM_PER_BAND * whole
+    return min(max(code + whole, 0), TOP_BAND), min(max(trim + rest, 0), TRIM_MAX), whole
+
+
+def dead_band(run, row):
+    values = run.parameters
+    return abs(run.value("vc1_v", row) - values["vmid"]) <= values["dead"]
+
+
+def trim_steps(run, start, end=None):
+    """Rows on which the trim differs from the row before."""
+    end = run.rows if end is None else end
+    return [row for row in range(max(start, 1), end) if run.value("trim", row) != run.value("trim", row - 1)]
+
+
+def locked_from(run, start):
+    return run.first(lambda row: run.value("state", row) == LOCKED, start)
+
+
+@case
+def centring(bench, result):
+    """Cold start of the setting whose lock point lies furthest from vmid."""
+    values, survey = bench.parameters, bench.survey()
+    setting = max(survey, key=lambda s: abs(survey[s]["vc1"] - values["vmid"]))
+    run = bench.run(result.name, ["reset", ctrl(setting, track=True), f"until_settled {bench.cycles(COLD_START_S)}",
+                                  f"run {CENTRED_RUN}", f"read 0x{band_entry(setting):02x}", f"read 0x{DRIFT:02x}"])
+    write = run.writes()[0]
+    centre = run.first(lambda row: run.value("state", row) == CENTRE, write)
+    if not result.check(centre is not None, "CENTRE never entered"):
+        return
+    result.check(run.value("state", centre - 1) == SEARCH, f"CENTRE entered from state {run.value('state', centre - 1)}")
+    settle = run.first(lambda row: run.value("state", row) == SETTLE, centre)
+    locked = locked_from(run, centre)
+    if not result.check(settle is not None and locked is not None, "no SETTLE or LOCKED after CENTRE"):
+        return
+    band = run.value("band", centre)
+    result.check(all(run.value("band", row) == band for row in range(centre, run.rows)), "band stepped after CENTRE")
+    moved = run.value("trim", settle) - TRIM_MID
+    result.check(moved != 0, "the trim did not move in CENTRE")
+    result.check(moved * (survey[setting]["vc1"] - values["vmid"]) > 0,
+                 f"trim moved by {moved} for a lock point at {survey[setting]['vc1']:.4f} V")
+    inner = (run.value("inner_above", settle), run.value("inner_below", settle))
+    result.check(inner == (0, 0), f"CENTRE ended with inner samples {inner}")
+    settled = run.settled_row(write)
+    if result.check(settled is not None, "never locked and settled"):
+        result.check((settled - write) * run.t_ref <= COLD_START_S, f"settled after {(settled - write) * run.t_ref * 1e6:.2f} us")
+    result.check(dead_band(run, run.rows - 1), f"vc1 {run.value('vc1_v', run.rows - 1):.4f} V outside the dead band")
+    code, valid, trim, drift = fields(run.read(0))
+    result.check((code, valid, trim) == (band, 1, run.value("trim", run.rows - 1)),
+                 f"BAND_TABLE reads code {code}, valid {valid}, trim {trim}")
+    result.check(drift == run.read(1), f"entry drift {drift}, DRIFT {run.read(1)}")
+    result.note(f"N = {N_MIN + setting}, lock point {survey[setting]['vc1']:.4f} V with track clear, "
+                f"CENTRE {settle - centre} cycles, trim {run.value('trim', settle)}, "
+                f"settled after {(settled - write) * run.t_ref * 1e6:.2f} us" if settled else "")
+
+
+def tracking(bench, result, direction):
+    """A ring slower (direction +1) or faster (-1) by OFFSET while locked."""
+    setting = 6
+    run = bench.run(result.name, ["reset", ctrl(setting, track=True), f"until_settled {bench.cycles(COLD_START_S)}",
+                                  f"run {CENTRED_RUN}", f"read 0x{DRIFT:02x}", "hold_lock",
+                                  f"ring_offset {-direction * OFFSET:.4f}", f"run {TRACK_RUN}",
+                                  f"read 0x{DRIFT:02x}", f"read 0x{STATUS:02x}", "release_lock"])
+    offset = next(int(line.split()[-1]) for line in (bench.last_log.splitlines()) if line.startswith("ring offset"))
+    start = run.trace["cycle"].index(offset)
+    steps = trim_steps(run, start)
+    if not result.check(steps, "no tracking step"):
+        return
+    moves = [run.value("trim", row) - run.value("trim", row - 1) for row in steps]
+    result.check(all(move == direction for move in moves), f"trim moves {sorted(set(moves))}, not {direction:+d} each")
+    gaps = [later - earlier for earlier, later in zip(steps, steps[1:])]
+    result.check(not gaps or min(gaps) >= TRACK_STEP, f"steps {min(gaps or [0])} cycles apart")
+    result.check(all(run.value("lock", row) == 1 and run.value("state", row) == LOCKED for row in range(start, run.rows)),
+                 "left LOCKED")
+    result.check(len(set(run.column("band", start))) == 1, "band stepped in lock")
+    counted = signed_drift(run.read(1) - run.read(0))
+    result.check(counted == direction * len(steps), f"DRIFT moved by {counted} for {len(steps)} steps")
+    status = run.read(2)
+    result.check(status & 1 and not status & END_STOP_BIT, f"STATUS reads 0x{status:08x}")
+    rest = steps[-1] + TRACK_STEP + 2
+    result.check(rest < run.rows and all(dead_band(run, row) for row in range(rest, run.rows)),
+                 "vc1 not back in the dead band after the last step")
+    result.note(f"N = {N_MIN + setting}, {len(steps)} steps from trim {run.value('trim', start)}, "
+                f"last {(steps[-1] - start) * run.t_ref * 1e6:.2f} us after the offset")
+
+
+@case
+def tracking_up(bench, result):
+    tracking(bench, result, +1)
+
+
+@case
+def tracking_down(bench, result):
+    tracking(bench, result, -1)
+
+
+@case
+def rest_in_dead_band(bench, result):
+    setting = 12
+    run = bench.run(result.name, ["reset", ctrl(setting, track=True), f"until_settled {bench.cycles(COLD_START_S)}",
+                                  f"run {CENTRED_RUN}", f"read 0x{DRIFT:02x}", "hold_lock", f"run {REST_RUN}",
+                                  f"read 0x{DRIFT:02x}", "release_lock"])
+    start = run.rows - REST_RUN
+    result.check(not trim_steps(run, start), f"{len(trim_steps(run, start))} trim steps at rest")
+    result.check(not any(run.value("inner_above", row) or run.value("inner_below", row) for row in range(start, run.rows)),
+                 "inner comparators left the dead band")
+    result.check(run.read(0) == run.read(1), f"DRIFT moved from {run.read(0)} to {run.read(1)}")
+    result.note(f"N = {N_MIN + setting}, trim {run.value('trim', start)}, vc1 {run.value('vc1_v', run.rows - 1):.4f} V "
+                f"over {REST_RUN} cycles")
+
+
+def position_frequency(values, position, v):
+    """Frequency at a band position (band plus trim units) on the table's curves."""
+    lower = min(max(int(math.floor(position)), 0), TOP_BAND - 1)
+    low = interpolate(v, values["vctrl_points"], values["band_freq"][lower])
+    high = interpolate(v, values["vctrl_points"], values["band_freq"][lower + 1])
+    return low + (position - lower) * (high - low)
+
+
+def end_stop(bench, result, side):
+    """Entry END_MARGIN codes from an end, with the ring offset so that it locks
+    at vmid, then pushed by OFFSET towards the end."""
+    values = bench.parameters
+    setting = 12
+    wanted = (N_MIN + setting) * values["f_ref"]
+    stop = TRIM_MAX if side > 0 else 0
+    trim = stop - side * END_MARGIN
+    units = (trim - TRIM_MID) * values["trim_step"]
+    code = min((c for c in range(TOP_BAND + 1) if 0 <= c + units <= TOP_BAND),
+               key=lambda c: abs(position_frequency(values, c + units, values["vmid"]) - wanted))
+    centred = wanted / position_frequency(values, code + units, values["vmid"]) - 1
+    start_v = values["vmid"]
+    run = bench.run(result.name, ["reset", f"ring_offset {centred:.6f}", f"state {start_v:.6f} {start_v:.6f}",
+                                  f"write 0x{band_entry(setting):02x} 0x{band_word(code, True, trim):08x}",
+                                  "release_error 0", ctrl(setting, warm=True, track=True),
+                                  f"until_settled {bench.cycles(RELOCK_S)}", "run 100", "hold_lock",
+                                  f"ring_offset {centred - side * OFFSET:.6f}", f"run {TRACK_RUN}",
+                                  f"read 0x{STATUS:02x}", f"read 0x{band_entry(setting):02x}", "release_lock"])
+    write = run.writes()[0]
+    result.check((run.value("band", write), run.value("trim", write)) == (code, trim),
+                 f"preset band {run.value('band', write)} trim {run.value('trim', write)}")
+    result.check(all(0 <= value <= TRIM_MAX for value in run.column("trim")), "trim left 0 to 960")
+    reached = run.first(lambda row: run.value("trim", row) == stop, write)
+    if not result.check(reached is not None, f"trim never reached {stop}"):
+        return
+    result.check(all(run.value("trim", row) == stop for row in range(reached, run.rows)), "trim left the end stop")
+    result.check(all(run.value("band", row) == code for row in range(write, run.rows)), "band stepped")
+    status = run.read(0)
+    result.check(status & END_STOP_BIT and status & 1, f"STATUS reads 0x{status:08x}, end_stop or lock clear")
+    result.check(fields(run.read(1))[2] == stop, f"entry trim {fields(run.read(1))[2]}")
+    vc1 = run.value("vc1_v", run.rows - 1)
+    result.check(not dead_band(run, run.rows - 1), f"vc1 {vc1:.4f} V inside the dead band at the end stop")
+    result.note(f"N = {N_MIN + setting}, band {code}, held at trim {stop} with vc1 {vc1:.4f} V")
+
+
+@case
+def end_stop_high(bench, result):
+    end_stop(bench, result, +1)
+
+
+@case
+def end_stop_low(bench, result):
+    end_stop(bench, result, -1)
+
+
+@case
+def setting_write_while_tracking(bench, result):
+    """Warm write back to a stored setting while the trim is tracking."""
+    first, second = 11, 12
+    limit = bench.cycles(COLD_START_S)
+    run = bench.run(result.name, ["reset", ctrl(first, track=True), f"until_settled {limit}", f"run {CENTRED_RUN}",
+                                  ctrl(second, track=True), f"until_settled {limit}", f"run {CENTRED_RUN}",
+                                  f"read 0x{band_entry(first):02x}", f"ring_offset {-OFFSET:.4f}", "run 500",
+                                  ctrl(first, warm=True, track=True), f"until_settled {bench.cycles(RELOCK_S)}",
+                                  f"read 0x{band_entry(second):02x}"])
+    writes = run.writes()
+    if not result.check(len(writes) == 3, f"{len(writes)} setting writes in the trace"):
+        return
+    code, valid, trim, drift = fields(run.read(0))
+    locked = locked_from(run, writes[1])
+    write = writes[2]
+    difference = sum(run.value("trim", row) - run.value("trim", row - 1) for row in trim_steps(run, locked + 1, write)
+                     if run.value("state", row - 1) == LOCKED)
+    result.check(difference > 0, "no tracking step before the write")
+    band, preset_trim, whole = drift_preset(code, trim, difference)
+    result.check(run.value("state", write) == SETTLE, f"warm write entered state {run.value('state', write)}")
+    result.check((run.value("band", write), run.value("trim", write)) == (band, preset_trim),
+                 f"preset band {run.value('band', write)} trim {run.value('trim', write)}, "
+                 f"expected {band} and {preset_trim} for {difference} steps of drift")
+    result.check(not any(run.column("preset", write)), "preset asserted after the warm write")
+    result.check(all(run.value("band", row) == band for row in range(write, run.rows)), "band stepped after the write")
+    left = fields(run.read(1))
+    result.check(left[:3] == (run.value("band", write - 1), 1, run.value("trim", write - 1))
+                 and left[3] == (drift + difference) & 0x3ff,
+                 f"entry of N = {N_MIN + second} reads {left}")
+    settled = run.settled_row(write)
+    if result.check(settled is not None, "no lock after the write"):
+        result.note(f"{difference} steps of drift, preset band {band} trim {preset_trim}, "
+                    f"settled {(settled - write) * run.t_ref * 1e6:.2f} us after the write")
+
+
+@case
+def revisit_after_drift(bench, result):
+    """Entries stored at the table's temperature, revisited at the far end."""
+    values = bench.parameters
+    if not result.check("far_temp" in values, "the typical parameters hold no far-end table"):
+        return
+    first, second = 0, 12
+    limit = bench.cycles(COLD_START_S)
+    ramp = bench.cycles(abs(values["far_temp"] - values["temp"]) / (RAMP_K_PER_US * 1e6))
+    run = bench.run(result.name, ["reset", ctrl(first, track=True), f"until_settled {limit}", f"run {CENTRED_RUN}",
+                                  ctrl(second, track=True), f"until_settled {limit}", f"run {CENTRED_RUN}",
+                                  f"read 0x{band_entry(first):02x}", "hold_lock",
+                                  f"ramp {RAMP_K_PER_US} {values['far_temp']:g}", f"run {ramp + 200}",
+                                  "release_lock", f"read 0x{DRIFT:02x}", ctrl(first, track=True),
+                                  f"until_settled {bench.cycles(RELOCK_S)}", f"read 0x{band_entry(first):02x}"])
+    writes = run.writes()
+    if not result.check(len(writes) == 3, f"{len(writes)} setting writes in the trace"):
+        return
+    code, valid, trim, drift = fields(run.read(0))
+    difference = signed_drift(run.read(1) - drift)
+    band, preset_trim, whole = drift_preset(code, trim, difference)
+    write = writes[2]
+    result.check(run.value("temp_c", write) == values["far_temp"], f"revisit at {run.value('temp_c', write)} C")
+    result.check(abs(difference) >= TRIM_PER_BAND / 2, f"drift of {difference} steps is under half a band")
+    result.check((run.value("band", write), run.value("trim", write)) == (band, preset_trim),
+                 f"preset band {run.value('band', write)} trim {run.value('trim', write)}, expected {band} and {preset_trim}")
+    presets = run.presets(write)
+    result.check(len(presets) == 1, f"{len(presets) - 1} band steps in the relock")
+    result.check(all(run.value("band", row) == band for row in range(write, run.rows)), "band stepped in the relock")
+    settled = run.settled_row(write)
+    if result.check(settled is not None, "no relock at the far end"):
+        seconds = (settled - write) * run.t_ref
+        result.check(seconds <= RELOCK_S, f"relock took {seconds * 1e6:.2f} us")
+        result.note(f"N = {N_MIN + first} stored at band {code} trim {trim}, {difference:+d} steps of drift at "
+                    f"{values['far_temp']:g} C, preset band {band} trim {preset_trim}, relock {seconds * 1e6:.2f} us")
+
+
+# ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
 class Bench:
@@ -459,6 +728,7 @@ class Bench:
         commands_path.write_text("\n".join(commands) + "\n")
         trace_path = self.folder / f"{name}.trace"
         log = harness.run(self.binary, params_path, commands_path, trace_path, self.folder)
+        self.last_log = log
         return Run(harness.read_trace(trace_path), log, params.read(params_path))
 
 
@@ -493,8 +763,14 @@ def main(arguments):
         print(f"failed = {len(CASES)}")
         return 1
 
+    # Case names after the folder run those cases alone, while designing.
+    chosen = [function for function in CASES if function.__name__ in arguments[1:]] if len(arguments) > 1 else CASES
+    if len(chosen) != len(arguments[1:]) and len(arguments) > 1:
+        print(f"unknown case among {' '.join(arguments[1:])}")
+        return 1
+
     passed = failed = 0
-    for function in CASES:
+    for function in chosen:
         result = Case(function.__name__)
         try:
             function(bench, result)

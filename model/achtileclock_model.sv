@@ -394,8 +394,20 @@ module achtileclock_model;
     $display("ring offset %.6e from cycle %0d", relative, cycle);
   endtask
 
+  // From the next rising edge on, a row without lock fails the run, until
+  // a release, a setting write or a reset.
+  task automatic hold_lock(bit on);
+    if (!on) begin
+      hold_armed = 1'b0;
+      return;
+    end
+    after_rises(1);
+    if (!lock) $fatal(1, "model assertion failed at %.6e s: lock held from cycle %0d, and lock is low", now(), cycle);
+    hold_armed = 1'b1;
+  endtask
+
   // The ramp starts just after the next rising edge of ref, like a ring
-  // offset.
+  // offset. The two band tables bound the temperatures a run can reach.
   task automatic temperature_ramp(real rate_k_per_us, real target);
     real start;
     after_rises(1);
@@ -403,6 +415,8 @@ module achtileclock_model;
       $fatal(1, "model assertion failed: temperature %.2f C outside %.0f to %.0f C", target, TEMP_LOW, TEMP_HIGH);
     if (!has_far && target != temp)
       $fatal(1, "model assertion failed: temperature %.2f C asked, and the parameters hold no far-end table", target);
+    if (has_far && (target - temp) * (target - far_temp) > 0.0)
+      $fatal(1, "model assertion failed: temperature %.2f C outside the tables' %.1f to %.1f C", target, temp, far_temp);
     start = ring_block.temperature_at(now());
     ring_block.set_ramp(rate_k_per_us * 1e6, target);
     if (rate_k_per_us == 0.0)
@@ -513,14 +527,10 @@ module achtileclock_model;
           else temperature_ramp(value, second);
         "hold_lock":
           if (words.size() != 1) good = 1'b0;
-          else begin
-            after_rises(1);
-            if (!lock) $fatal(1, "model assertion failed at %.6e s: hold_lock without lock", now());
-            hold_armed = 1'b1;
-          end
+          else hold_lock(1'b1);
         "release_lock":
           if (words.size() != 1) good = 1'b0;
-          else hold_armed = 1'b0;
+          else hold_lock(1'b0);
         "fb_skip":
           if (words.size() != 2 || !to_count(words[1], count)) good = 1'b0;
           else skip_left = count;

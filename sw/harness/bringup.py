@@ -27,7 +27,7 @@ TOP_BAND   = 31
 COMMANDS   = "run 999999999\n"
 FAILURES   = ("model assertion failed", "%Error", "%Fatal")
 # Cases each suite must report, so that a lost case counts as a failure
-PLANNED    = {"typical": 28, "cal_fail": 1}
+PLANNED    = {"typical": 29, "cal_fail": 1}
 
 
 class HarnessError(RuntimeError):

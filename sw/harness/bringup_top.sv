@@ -13,6 +13,8 @@ module bringup_top;
   localparam int REQUEST_WAIT  = 3;
   localparam int REQUEST_RESET = 4;
   localparam int REQUEST_SKIP  = 5;
+  localparam int REQUEST_RAMP  = 6;
+  localparam int REQUEST_HOLD  = 7;
 
   // The firmware runs as a coroutine inside this call, and each return
   // hands over its next bus request. An exported task cannot hold a delay
@@ -54,6 +56,9 @@ module bringup_top;
         REQUEST_WAIT:  model.after_rises(value);
         REQUEST_RESET: model.reset_logic();
         REQUEST_SKIP:  model.skip_left = value;
+        // rate in mK/us, target in mC
+        REQUEST_RAMP:  model.temperature_ramp(address / 1000.0, value / 1000.0);
+        REQUEST_HOLD:  model.hold_lock(value != 0);
         default:       $fatal(1, "bring-up harness: unknown request %0d", kind);
       endcase
     end while (kind != REQUEST_DONE);

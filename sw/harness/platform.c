@@ -16,7 +16,9 @@ enum request_kind {
     REQUEST_READ  = 2,
     REQUEST_WAIT  = 3,
     REQUEST_RESET = 4,
-    REQUEST_SKIP  = 5
+    REQUEST_SKIP  = 5,
+    REQUEST_RAMP  = 6,
+    REQUEST_HOLD  = 7
 };
 
 #define STACK_BYTES (1u << 20)
@@ -173,6 +175,17 @@ void platform_reset_logic(void)
 void platform_skip_fb(uint32_t edges)
 {
     exchange(REQUEST_SKIP, 0u, edges);
+}
+
+void platform_ramp(double rate_k_per_us, double target_c)
+{
+    exchange(REQUEST_RAMP, (uint32_t)(int32_t)(rate_k_per_us * 1000.0 + 0.5),
+             (uint32_t)(int32_t)(target_c * 1000.0 + (target_c < 0.0 ? -0.5 : 0.5)));
+}
+
+void platform_hold_lock(int on)
+{
+    exchange(REQUEST_HOLD, 0u, on ? 1u : 0u);
 }
 
 void platform_wait(uint32_t cycles)

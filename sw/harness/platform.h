@@ -35,6 +35,8 @@ void    platform_clear_counts(void);
 void    platform_reset_logic(void);
 void    platform_skip_fb(uint32_t edges);
 void    platform_wait(uint32_t cycles);
+void    platform_ramp(double rate_k_per_us, double target_c);
+void    platform_hold_lock(int on);
 double  platform_microseconds(int64_t from_fs, int64_t to_fs);
 
 /* DPI imports of bringup_top */
