@@ -7,7 +7,7 @@ RTL     := $(sort $(wildcard rtl/*.sv))
 BUILD   := build
 CORNER  ?= typical
 
-.PHONY: all setup build test unit_tests logic_tests divider_check preset_check bringup logic loop loop_settings loop_negative_step overlap_seeds preset_settings signoff clean wire_load crossings flow
+.PHONY: all setup build test unit_tests logic_tests divider_check preset_check bringup logic drift loop loop_settings loop_negative_step overlap_seeds preset_settings signoff clean wire_load crossings flow
 
 all: build test
 
@@ -80,6 +80,11 @@ bringup:
 # ---------------------------------------------------------------------------
 logic:
 	python3 benches/logic.py $(BUILD)/logic-bench
+
+# lock, frequency and relock along temperature ramps at typical, a design run
+# kept out of the sign-off while its trim and inner thresholds are stand-ins
+drift:
+	python3 benches/drift.py $(BUILD)/drift
 
 # band plan over 32 threshold seeds at typical and slow, 4 seeds at a time
 overlap_seeds:

@@ -298,3 +298,88 @@ def test_harness_refuses_missing_inputs(binary, tmp_path):
         harness.run(binary, tmp_path / "absent.params", tmp_path / "good.commands", tmp_path / "t", tmp_path)
     with pytest.raises(ModelError, match="no model binary"):
         harness.run(tmp_path / "absent", tmp_path / "good.params", tmp_path / "good.commands", tmp_path / "t", tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Trim and temperature
+# ---------------------------------------------------------------------------
+def slope_after_warm_write(binary, folder, values, entry, extra=()):
+    """Phase error change a cycle, open loop, after a warm write at setting 12."""
+    trace, log = simulate(binary, folder, values,
+                          ["reset", "state 0.35 0.35", *extra, f"write 0x40 0x{entry:08x}", "release_error 0",
+                           f"write 0x00 0x{(12 << 8) | 0x7:08x}", "run 12"])
+    write = trace["written"].index(1)
+    errors = trace["phase_error_s"][write + 4:write + 9]
+    return [later - earlier for earlier, later in zip(errors, errors[1:])], trace, write
+
+
+def flat_bands(low=5.8e9, step=0.2e9):
+    values = plan(pump_up=[0.0] * 32, pump_dn=[0.0] * 32)
+    values["band_freq"] = [[low + step * (band - 20)] * len(values["vctrl_points"]) for band in range(32)]
+    return values
+
+
+@pytest.mark.parametrize("trim, f_expected", [
+    (480 + 96, 6.0e9),        # one band unit up: the curve of band 21
+    (480 + 48, 5.9e9),        # half way to band 21
+    (480 - 24, 5.75e9),       # a quarter down towards band 19
+])
+def test_trim_adds_band_units(binary, tmp_path, trim, f_expected):
+    slopes, trace, write = slope_after_warm_write(binary, tmp_path, flat_bands(), (trim << 12) | 0x100 | 20)
+    assert trace["trim"][write] == trim and trace["band"][write] == 20
+    for slope in slopes:
+        assert slope == pytest.approx(24 / f_expected - T_REF, abs=0.05e-12)
+
+
+def far_plan(scale=1.1, bands=range(32)):
+    values = flat_bands()
+    values["far_temp"] = 125.0
+    values["far_freq"] = {band: [f * scale for f in values["band_freq"][band]] for band in bands}
+    return values
+
+
+@pytest.mark.parametrize("celsius, share", [(75.0, 0.5), (125.0, 1.0), (25.0, 0.0)])
+def test_temperature_interpolates_the_tables(binary, tmp_path, celsius, share):
+    slopes, trace, write = slope_after_warm_write(binary, tmp_path, far_plan(), 0x100 | (480 << 12) | 20,
+                                                  [f"temperature {celsius}"])
+    assert trace["temp_c"][write] == celsius
+    for slope in slopes:
+        assert slope == pytest.approx(24 / (5.8e9 * (1 + 0.1 * share)) - T_REF, abs=0.05e-12)
+
+
+def test_ramp_moves_the_temperature_at_its_rate(binary, tmp_path):
+    trace, log = simulate(binary, tmp_path, far_plan(), ["reset", "ramp 1.65 125", "run 100"])
+    temps = trace["temp_c"]
+    moving = [row for row in range(1, len(temps)) if temps[row] != temps[row - 1]]
+    rise = temps[moving[-1]] - temps[moving[0]]
+    assert rise / ((moving[-1] - moving[0]) * T_REF * 1e6) == pytest.approx(1.65, rel=1e-3)
+    assert "temperature ramp 25.00 to 125.00 C at 1.6500 K/us" in log
+
+
+@pytest.mark.parametrize("values, commands, message", [
+    (far_plan(bands=range(21)), ["temperature 60"], "band 21 is not in the far-end table"),
+    (far_plan(), ["temperature 130"], "outside -40 to 125 C"),
+    (far_plan(), ["temperature -10"], "outside the tables' 25.0 to 125.0 C"),
+    (flat_bands(), ["temperature 60"], "no far-end table"),
+])
+def test_temperature_refuses_what_the_tables_do_not_cover(binary, tmp_path, values, commands, message):
+    with pytest.raises(ModelError, match=message):
+        slope_after_warm_write(binary, tmp_path, values, 0x100 | (576 << 12) | 20, commands)
+
+
+def test_hold_lock_fails_on_a_drop(binary, tmp_path):
+    with pytest.raises(ModelError, match="lock dropped at cycle"):
+        simulate(binary, tmp_path, plan(), ["reset", "write 0x00 0x00000c01", "until_settled 3750", "hold_lock",
+                                             "fb_skip 1", "run 80"])
+
+
+def test_params_refuse_a_far_table_apart_from_its_temperature(tmp_path):
+    values = far_plan()
+    del values["far_temp"]
+    with pytest.raises(ParameterError, match="come together"):
+        params.write(tmp_path / "p", values)
+    with pytest.raises(ParameterError, match="outside -40 to 125 C"):
+        params.write(tmp_path / "p", plan(temp=130.0))
+    values = far_plan(bands=[3, 7])
+    params.write(tmp_path / "far.params", values)
+    assert params.read(tmp_path / "far.params") == params.check(values)
