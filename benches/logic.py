@@ -696,6 +696,7 @@ class Bench:
         self.binary = binary
         self.parameters = params.read(TYPICAL)
         self.lock_points = None
+        self.last_log = ""
 
     def cycles(self, seconds):
         return int(round(seconds * self.parameters["f_ref"]))

@@ -821,6 +821,38 @@ Searching down, that puts some lock points just above VL (N = 14 at typical
 margin against drift is thin. The lock point of every setting is printed by
 the model bench.
 
+5.4 Model build slowed by array arguments
+-----------------------------------------
+
+The first version of the ring's temperature interpolation passed each band's
+curve to a helper function as an unpacked array of 256 reals. Verilator
+copies such an argument at every call and inlines the calls, so the model
+grew to 76 MB of C++ and took 5 CPU minutes to build. The helper now reads
+band_freq and far_freq by index, and the build takes about 55 CPU s.
+
+5.5 Plan table and transistor drift
+-----------------------------------
+
+The logic bench and the bring-up harness run on the plan's linear band
+table, which was never simulated, while the far-end table had to come from
+transistors. A transistor table at 125 C beside the plan's table at 25 C
+would have read their difference as drift. The far-end table is therefore
+the plan's table scaled band by band by the ratio of the two band sweeps of
+the schematic at 25 and 125 C (tree e243b01). That ratio runs from 1.18 at
+band 0 to 1.05 at band 31 at the window centre, about 2.0 to 2.2 band units
+of current over the 100 K. The ring runs faster when hot.
+
+5.6 Tracking cases started at the dead band's edge
+--------------------------------------------------
+
+After centring, the lock point of N = 18 rests 11 mV above vmid, near the
+upper edge of the 24 mV dead band. A ring offset of 1 % moves vc1 by about
+22 mV, which from there stays inside the dead band going down, so the first
+tracking-down case saw no step. The cases now push by 2 %. The end-stop
+cases first preset an entry two codes from the stop at the band found with
+track clear, and locked 100 mV above vmid, close to VH. The ring is now
+offset so that the entry locks at vmid before the push.
+
 6. Spur, static phase and jitter benches
 ========================================
 

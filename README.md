@@ -233,6 +233,7 @@ Further design runs, outside CI, are listed below.
 | Target | Run |
 |---|---|
 | logic | the logic bench around the real-number model |
+| drift | the drift bench: lock, frequency error and relock on the model along temperature ramps at typical, with the stand-in trim and inner thresholds |
 | overlap_seeds | the band plan over 32 threshold seeds at typical and slow |
 | preset_settings | the preset-release bench at N = 12 and 16 |
 | loop_settings | the loop bench at N = 12 and 16 |
