@@ -129,8 +129,10 @@ Verilator 5.046 does not accept a delay inside a DPI-exported task, so the
 bus is driven from SystemVerilog. The harness runs the firmware as a
 coroutine (ucontext) inside the imported function ``bringup_step``, which the
 bus process calls in a loop. Each call resumes the firmware until its next
-request (read, write, wait, logic reset or fb skip), and the process then
-plays it through the model's own APB and quarter-period tasks. The run is
+request (read, write, wait, logic reset, fb skip, temperature ramp or lock
+hold), and the process then plays it through the model's own APB and
+quarter-period tasks. While a lock hold is on, a reference cycle without lock
+fails the run. The run is
 deterministic. An APB access takes 3 reference cycles, so a poll takes 11.
 
 The bus counts every read and write and records the model's band and state

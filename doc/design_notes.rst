@@ -853,6 +853,36 @@ cases first preset an entry two codes from the stop at the band found with
 track clear, and locked 100 mV above vmid, close to VH. The ring is now
 offset so that the entry locks at vmid before the push.
 
+5.7 Revisit presets off after repeated ramps
+--------------------------------------------
+
+The drift bench (``make drift``, tree facce81, model at the typical
+parameters with the far-end table of section 5.5) held lock at every setting
+through each ramp from 25 to 125 C and back, and the largest error of the
+output frequency was 0.065 %. Its revisits missed the relock limit. An entry
+written at 25 C and revisited at 125 C relocked in up to 1.716 us (N = 23),
+and N = 12 took three band steps after its preset.
+
+Each ramp up counted 190 to 228 tracking steps, and the ramp back only 182 to
+204. vc1 crosses the dead band (24 mV, about 25 trim codes) before the first
+step in either direction, and the centring at the next setting is not
+counted, so the drift register lost 8 to 24 codes in each cycle of heating
+and cooling. After twelve cycles its difference for N = 12 read about five
+bands against the two bands of the temperature. The cold writes also spend
+49 to 200 reference cycles in CENTRE before SETTLE. The model and the bench
+are unchanged; the fix belongs to the logic's drift count or to the preset.
+
+The figures of that run are listed below.
+
+==============  ======  =====================================
+Figure          Value   Note
+==============  ======  =====================================
+lock_drops      0       26 ramps of 100 K at 1.65 K/us
+freq_error_pct  0.065   N = 12 at 112 C, on the ramp up
+relock_us       1.716   N = 23, revisited at 125 C
+cpu_s           222.2   one model run of 447,975 cycles
+==============  ======  =====================================
+
 6. Spur, static phase and jitter benches
 ========================================
 
