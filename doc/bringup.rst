@@ -237,3 +237,17 @@ Calibration failure         First attempt from a stored code of 20, retry from b
                             1.708 us later, cal_fail 2.124 us after the retry at band 31,
                             ACHTILECLOCK_ERROR_CAL_FAIL, entry left invalid
 ==========================  ===========================================================
+
+5.4 Temperature ramp
+--------------------
+
+The case lock_held_through_ramp locks N = 12 with track set, waits 600
+reference cycles for the centring and the first tracking steps, and holds
+lock while the model's temperature ramps from 25 to 125 C at 1.65 K/us. The
+parameters hold the far-end table of the design notes (section 5.5), and the
+trim and dead band are the model's stand-ins. STATUS and DRIFT are read by
+address, because the driver's calls for trim, end stop and drift are not in
+this tree yet. In the run of ``make bringup`` on tree 137465f (model, 30
+cases passed, 82.0 CPU s) lock held through the ramp at band 6, and the trim
+moved from 424 to 240 while DRIFT moved from 8 to -176, one count for each
+step. end_stop stayed clear.
