@@ -142,8 +142,10 @@ Verilator 5.046 does not accept a delay inside a DPI-exported task, so the
 bus is driven from SystemVerilog. The harness runs the firmware as a
 coroutine (ucontext) inside the imported function ``bringup_step``, which the
 bus process calls in a loop. Each call resumes the firmware until its next
-request (read, write, wait, logic reset or fb skip), and the process then
-plays it through the model's own APB and quarter-period tasks. The run is
+request (read, write, wait, logic reset, fb skip, temperature ramp or lock
+hold), and the process then plays it through the model's own APB and
+quarter-period tasks. While a lock hold is on, a reference cycle without lock
+fails the run. The run is
 deterministic. An APB access takes 3 reference cycles, so a poll takes 11.
 
 The bus counts every read and write and records the model's band and state
@@ -248,3 +250,17 @@ Calibration failure         First attempt from a stored code of 20, retry from b
                             1.708 us later, cal_fail 2.124 us after the retry at band 31,
                             ACHTILECLOCK_ERROR_CAL_FAIL, entry left invalid
 ==========================  ===========================================================
+
+5.4 Temperature ramp
+--------------------
+
+The case lock_held_through_ramp locks N = 12 with track set, waits 600
+reference cycles for the centring and the first tracking steps, and holds
+lock while the model's temperature ramps from 25 to 125 C at 1.65 K/us. The
+parameters hold the far-end table of the design notes (section 5.5), and the
+trim and dead band are the model's stand-ins. STATUS and DRIFT are read by
+address, because the driver's calls for trim, end stop and drift are not in
+this tree yet. In the run of ``make bringup`` on tree 137465f (model, 30
+cases passed, 82.0 CPU s) lock held through the ramp at band 6, and the trim
+moved from 424 to 240 while DRIFT moved from 8 to -176, one count for each
+step. end_stop stayed clear.
