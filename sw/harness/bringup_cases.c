@@ -17,14 +17,6 @@
 #define PRELOAD_BAND    20
 #define TOP_BAND        31
 
-/* Tracking fields, read by address until the driver's own calls are merged */
-#define DRIFT_REGISTER  0x08u
-#define CTRL_TRACK      0x4u
-#define STATUS_END_STOP 0x10u
-#define STATUS_BAND(w)  (((w) >> 8) & 0x1fu)
-#define STATUS_TRIM(w)  (((w) >> 20) & 0x3ffu)
-#define DRIFT_MASK      0x3ffu
-
 #define RAMP_SETTING    0
 #define RAMP_K_PER_US   1.65
 #define RAMP_FROM_C     25.0
@@ -486,7 +478,8 @@ static void calibration_failure(void)
 
     /* A stored code apart from 16 shows which attempt started where. */
     platform.bus.write32(platform.bus.context, PLATFORM_BASE + ACHTILECLOCK_BAND_TABLE(setting),
-                         ACHTILECLOCK_BAND_VALID | PRELOAD_BAND);
+                         ACHTILECLOCK_BAND_VALID | PRELOAD_BAND |
+                         ACHTILECLOCK_FIELD_PUT(ACHTILECLOCK_TRIM_MID, ACHTILECLOCK__BAND_TABLEX__TRIM));
     platform_clear_counts();
 
     expect(&case_result, achtileclock_lock(&device, setting, false, COLD_POLLS), ACHTILECLOCK_ERROR_CAL_FAIL,
@@ -512,70 +505,56 @@ done:
 /* ---------------------------------------------------------------------------
  * Temperature ramp while tracking
  * ------------------------------------------------------------------------- */
-static uint32_t read_register(uint32_t offset)
-{
-    return platform.bus.read32(platform.bus.context, PLATFORM_BASE + offset);
-}
-
-static int drift_value(uint32_t word)
-{
-    int value = (int)(word & DRIFT_MASK);
-    return value >= 512 ? value - 1024 : value;
-}
-
 static void lock_through_ramp(void)
 {
-    struct result case_result;
-    uint32_t      status;
-    uint32_t      before;
-    uint32_t      ramp_cycles;
-    int           drift_before;
-    int           drift_after;
-    int           steps;
-    unsigned      polls = 0;
+    struct result              case_result;
+    struct achtileclock_status before;
+    struct achtileclock_status after;
+    uint32_t                   ramp_cycles;
+    int16_t                    drift_before;
+    int16_t                    drift_after;
+    bool                       end_stop;
+    int                        steps;
 
     start_case(&case_result, "lock_held_through_ramp");
     if (!expect(&case_result, fresh_start(), ACHTILECLOCK_OK, "reset and init"))
         goto done;
 
-    /* lock with track set */
-    platform.bus.write32(platform.bus.context, PLATFORM_BASE + ACHTILECLOCK_CTRL,
-                         ((uint32_t)RAMP_SETTING << ACHTILECLOCK_CTRL_SETTING_SHIFT) | CTRL_TRACK |
-                         ACHTILECLOCK_CTRL_ENABLE);
-    do {
-        platform_wait(ACHTILECLOCK_POLL_CYCLES);
-        status = read_register(ACHTILECLOCK_STATUS);
-    } while (!(status & ACHTILECLOCK_STATUS_LOCK) && ++polls < COLD_POLLS);
-    if (!check(&case_result, status & ACHTILECLOCK_STATUS_LOCK, "no lock after %u polls", polls))
+    /* lock, then let centring end */
+    if (!expect(&case_result, achtileclock_lock(&device, RAMP_SETTING, false, COLD_POLLS), ACHTILECLOCK_OK,
+                "lock"))
+        goto done;
+    platform_wait(CENTRED_CYCLES);
+    if (!expect(&case_result, achtileclock_read_status(&device, &before), ACHTILECLOCK_OK, "status") ||
+        !expect(&case_result, achtileclock_read_drift(&device, &drift_before), ACHTILECLOCK_OK, "drift"))
         goto done;
 
     /* ramp with lock held */
-    platform_wait(CENTRED_CYCLES);
-    before       = read_register(ACHTILECLOCK_STATUS);
-    drift_before = drift_value(read_register(DRIFT_REGISTER));
     platform_hold_lock(1);
     platform_ramp(RAMP_K_PER_US, RAMP_TO_C);
     ramp_cycles = (uint32_t)((RAMP_TO_C - RAMP_FROM_C) / RAMP_K_PER_US * F_REF_MHZ) + 200u;
     for (uint32_t waited = 0; waited < ramp_cycles; waited += RAMP_CHUNK) {
         platform_wait(RAMP_CHUNK);
-        status = read_register(ACHTILECLOCK_STATUS);
-        if (!check(&case_result, status & ACHTILECLOCK_STATUS_LOCK, "lock low %u cycles into the ramp", waited))
+        if (!expect(&case_result, achtileclock_read_status(&device, &after), ACHTILECLOCK_OK, "status"))
+            goto done;
+        if (!check(&case_result, after.lock, "lock low %u cycles into the ramp", waited))
             goto done;
     }
     platform_hold_lock(0);
 
-    status      = read_register(ACHTILECLOCK_STATUS);
-    drift_after = drift_value(read_register(DRIFT_REGISTER));
-    steps       = (int)STATUS_TRIM(status) - (int)STATUS_TRIM(before);
-    check(&case_result, !(status & STATUS_END_STOP), "end_stop set, trim %u", STATUS_TRIM(status));
-    check(&case_result, STATUS_BAND(status) == STATUS_BAND(before), "band %u before the ramp, %u after",
-          STATUS_BAND(before), STATUS_BAND(status));
-    check(&case_result, steps != 0, "trim stayed at %u", STATUS_TRIM(status));
+    if (!expect(&case_result, achtileclock_read_status(&device, &after), ACHTILECLOCK_OK, "status") ||
+        !expect(&case_result, achtileclock_read_drift(&device, &drift_after), ACHTILECLOCK_OK, "drift") ||
+        !expect(&case_result, achtileclock_read_end_stop(&device, &end_stop), ACHTILECLOCK_OK, "end stop"))
+        goto done;
+    steps = (int)after.trim - (int)before.trim;
+    check(&case_result, !end_stop, "end_stop set, trim %u", after.trim);
+    check(&case_result, after.band == before.band, "band %u before the ramp, %u after", before.band, after.band);
+    check(&case_result, steps != 0, "trim stayed at %u", after.trim);
     check(&case_result, drift_after - drift_before == steps, "DRIFT moved by %d for %d trim steps",
           drift_after - drift_before, steps);
     note(&case_result, "N = %d, band %u, %.0f to %.0f C at %.2f K/us, trim %u to %u, DRIFT %d to %d",
-         ACHTILECLOCK_N_MIN + RAMP_SETTING, STATUS_BAND(status), RAMP_FROM_C, RAMP_TO_C, RAMP_K_PER_US,
-         STATUS_TRIM(before), STATUS_TRIM(status), drift_before, drift_after);
+         ACHTILECLOCK_N_MIN + RAMP_SETTING, after.band, RAMP_FROM_C, RAMP_TO_C, RAMP_K_PER_US,
+         before.trim, after.trim, drift_before, drift_after);
 done:
     platform_hold_lock(0);
     finish_case(&case_result);
