@@ -17,6 +17,7 @@ from measure import MeasureError                                  # noqa: E402
 from measure import flow as measure                               # noqa: E402
 
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
+CONSTRAINTS = ROOT / "flow" / "constraint.sdc"
 DESIGN     = "achtileclock_logic"
 PLATFORM   = "asap7"
 VARIANT    = "base"
@@ -53,6 +54,22 @@ def main(arguments):
     folder.mkdir(parents=True, exist_ok=True)
     spicerun.write_describe(folder)
     work = folder / "orfs"
+
+    # Constraints
+    # Constraints without a derate would time and repair the logic with no
+    # on-chip variation, so the flow is not run on them. The judged figure
+    # still comes from the final SDC that the flow writes.
+    try:
+        source_derate = measure.derate_pct(read(CONSTRAINTS))
+    except MeasureError as error:
+        print(f"constraints could not be read: {error}")
+        print(f"cpu_s = {spicerun.cpu_seconds():.1f}")
+        return 1
+    if source_derate <= 0:
+        print(f"derate_pct = {source_derate:.4f}")
+        print(f"the constraints hold no derate, so the flow is not run: {CONSTRAINTS}")
+        print(f"cpu_s = {spicerun.cpu_seconds():.1f}")
+        return 1
 
     # Flow
     start = time.monotonic()

@@ -140,3 +140,39 @@ def test_design_note_leaves_fill_out(tmp_path):
 def test_design_note_without_fill_count_fails(tmp_path):
     with pytest.raises(KeyError):
         bench.design_note(report_folder(tmp_path, '{"finish__design__instance__count": 5060}'))
+
+
+# ---------------------------------------------------------------------------
+# Constraints ahead of the flow
+# ---------------------------------------------------------------------------
+def run_bench(monkeypatch, tmp_path, constraints):
+    script = tmp_path / "run.sh"
+    script.write_text("echo flow ran > \"$1.ran\"\nexit 3\n")
+    monkeypatch.setattr(bench, "CONSTRAINTS", constraints)
+    monkeypatch.setattr(bench, "RUN_SCRIPT", script)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    folder = tmp_path / "run"
+    return bench.main([str(folder)]), folder
+
+
+def test_constraints_without_derate_stop_before_the_flow(monkeypatch, tmp_path, capsys):
+    status, folder = run_bench(monkeypatch, tmp_path, CASES / "flow_derate_none.sdc")
+    out = capsys.readouterr().out
+    assert status == 1
+    assert "derate_pct = 0.0000" in out
+    assert not (folder / "orfs.ran").exists()
+
+
+def test_constraints_with_derate_run_the_flow(monkeypatch, tmp_path, capsys):
+    status, folder = run_bench(monkeypatch, tmp_path, CASES / "flow_final.sdc")
+    out = capsys.readouterr().out
+    assert status == 1
+    assert "flow failed with exit status 3" in out
+    assert (folder / "orfs.ran").exists()
+
+
+def test_missing_constraints_fail(monkeypatch, tmp_path, capsys):
+    status, folder = run_bench(monkeypatch, tmp_path, tmp_path / "none.sdc")
+    assert status == 1
+    assert "constraints could not be read" in capsys.readouterr().out
+    assert not (folder / "orfs.ran").exists()
