@@ -57,6 +57,12 @@ BLOCKS        = ("Xdac", "Xring", "Xout")
 # buffer moves the frequency by -0.12 % at fast and +0.09 % at slow against
 # bits held stiff, so the band sweep keeps the buffers.
 BIT_BUFFERS   = tuple(f"Xbb{bit}" for bit in (4, 3, 2, 1, 0))
+# The extracted view of the bit buffers holds the solver at more iterations
+# a step through its sub-ohm networks, although the bits sit still in every
+# measuring window. The vco and model benches take their schematic view
+# (design notes, section 9.5). The divider's input gate loads the ring and
+# keeps its extracted view.
+BUFFER_CELL   = "HB1xp67_ASAP7_75t_L"
 KICK          = "v(xring.a)=0"
 OUTPUT        = "v(clk_out)"
 RING_OUTPUT   = "v(clk)"
@@ -432,12 +438,14 @@ def group_folder(folder, group):
     return Path(folder) / f"bands_{group[0]:02d}_{group[-1]:02d}"
 
 
-def band_table(corner, folder, vctrl_points, bands=BANDS, seed=None, spent=None, workers=WORKERS, step=None):
+def band_table(corner, folder, vctrl_points, bands=BANDS, seed=None, spent=None, workers=WORKERS, step=None,
+               schematic_buffers=False):
     """Frequencies in Hz, one list a band, at the given vctrl points (V).
 
     The bands run in groups of GROUP, each group its own transient in its own
     folder, up to `workers` at once, at step if given. spent gets the CPU
-    seconds of them all.
+    seconds of them all. With schematic_buffers the bit buffers take the
+    kit's schematic view.
     """
     bands = list(bands)
     folder = spicerun.prepare(folder)
@@ -445,6 +453,8 @@ def band_table(corner, folder, vctrl_points, bands=BANDS, seed=None, spent=None,
     before = spicerun.child_cpu_seconds()
 
     netlist = corner["netlist"]
+    if schematic_buffers:
+        netlist = spicerun.with_schematic_cells(netlist, folder / "kit", [BUFFER_CELL])
     if seed is not None:
         netlist = mismatch_netlist(netlist, folder / "cells_mismatch.spice")
     pbias = bias_points(corner, folder / "bias", netlist, bands, RING_SUPPLY, seed)
@@ -602,7 +612,7 @@ def main():
     spent = []
 
     points = list(measure.window_points(corner["vdd"]))
-    table = band_table(corner, folder, points, spent=spent)
+    table = band_table(corner, folder, points, spent=spent, schematic_buffers=True)
     measure.write_band_table(folder / "band_table.txt", points, table, {
         "corner": corner["corner"],
         "vdd": corner["vdd"],
