@@ -122,8 +122,8 @@ def test_trace_reader_refuses_garbled(tmp_path, text, message):
 # Model known answers
 # ---------------------------------------------------------------------------
 @pytest.fixture(scope="module")
-def binary(tmp_path_factory):
-    return harness.build(tmp_path_factory.mktemp("model"))
+def binary(model_binary):
+    return model_binary
 
 
 def simulate(binary, folder, values, commands):

@@ -364,18 +364,18 @@ def test_step_errors(tmp_path):
         measure.step_errors(trace, 30, 4, hold=8)
 
 
-def test_step_response_of_the_plan_model(tmp_path):
+def test_step_response_of_the_plan_model(tmp_path, model_binary):
     from benches.model_stage import BenchError, step_response
     from model.params import plan_typical
 
-    later = step_response(plan_typical(), tmp_path / "later", 24, 100e-12, 12)
-    earlier = step_response(plan_typical(), tmp_path / "earlier", 24, -60e-12, 12)
+    later = step_response(plan_typical(), tmp_path / "later", 24, 100e-12, 12, binary=model_binary)
+    earlier = step_response(plan_typical(), tmp_path / "earlier", 24, -60e-12, 12, binary=model_binary)
     assert later[0] == pytest.approx(100e-12, abs=1e-12)
     assert earlier[0] == pytest.approx(-60e-12, abs=1e-12)
     assert 0 < later[6] < 0.8 * later[0] and 0 > earlier[6] > 0.8 * earlier[0]
     assert later[6] / later[0] == pytest.approx(earlier[6] / earlier[0], abs=0.02)
     with pytest.raises(BenchError, match="outside"):
-        step_response(plan_typical(), tmp_path / "wrong", 25, 100e-12, 12)
+        step_response(plan_typical(), tmp_path / "wrong", 25, 100e-12, 12, binary=model_binary)
 
 
 def test_lock_point_before_the_step():

@@ -303,6 +303,23 @@ def test_sweep_drives_the_bits_through_the_parent_buffers():
     assert "tstep=2.500e-12" in deck and "tran 5.0000e-13" in deck
 
 
+def test_band_sweep_takes_the_schematic_bit_buffers(tmp_path, monkeypatch):
+    corner = {"vdd": VDD, "netlist": str(spicerun.kit_cells(tmp_path))}
+    netlists = []
+    monkeypatch.setattr(bench, "bias_points",
+                        lambda corner, folder, netlist, bands, share, seed=None: {band: 0.3 for band in bands})
+    monkeypatch.setattr(bench, "sweep", lambda corner, folder, points, pbias, netlist, seed=None, step=None:
+                        netlists.append(Path(netlist).read_text()) or [1e9] * len(points))
+    for schematic in (False, True):
+        bench.band_table(corner, tmp_path / f"run{schematic}", POINTS, bands=[16], workers=1,
+                         schematic_buffers=schematic)
+    extracted, schematic = netlists
+    assert "PM_HB1xp67_ASAP7_75t_L" in extracted
+    assert "PM_HB1xp67_ASAP7_75t_L" not in schematic
+    assert schematic.count(".subckt HB1xp67_ASAP7_75t_L ") == 1
+    assert "PM_NAND2xp5_ASAP7_75t_L" in schematic
+
+
 def test_crossing_takes_supply_and_temperature():
     values = bench.corner_values("slow_cold")
     assert (values["process"], values["vdd"], values["temp"], values["rscale"]) == ("ss", 0.665, -40, 1.2)
