@@ -43,8 +43,7 @@ WORKERS        = 3
 # model's ring and the transistor run's ring share their numerical error.
 # With xmu = 0.45 that error is first order in the step, and the vco bench's
 # 3 to 4 ps put the table 0.02 to 0.05 % above the transistor run's ring.
-# The model bench keeps the vco bench's own step, and with it the schematic
-# view of the bit buffers. The loop bench keeps their extracted view.
+# The model bench keeps the vco bench's own step.
 LOOP_BAND_STEP = 2.5e-12
 
 RELOCK_SEED    = 1
@@ -90,7 +89,7 @@ def relock_sequence(seed=RELOCK_SEED, last=SETTINGS - 1):
 # ---------------------------------------------------------------------------
 # Block fits, each in its own process
 # ---------------------------------------------------------------------------
-def fit_bands(corner, folder, direction, step=None, schematic_buffers=False):
+def fit_bands(corner, folder, direction, step=None):
     """Bands from the middle band outward until a search cannot pass them,
     at the given step bound or else the vco bench's own."""
     points = window_points(corner["vdd"])
@@ -104,7 +103,7 @@ def fit_bands(corner, folder, direction, step=None, schematic_buffers=False):
         if not bands:
             break
         rows = vco.band_table(corner, Path(folder) / f"chunk{chunk}", points, bands, spent=spent, workers=1,
-                              step=step, schematic_buffers=schematic_buffers)
+                              step=step)
         measured.update(zip(bands, rows))
         count = measure.bands_to_add(measured, direction, target)
         chunk += 1
@@ -124,24 +123,21 @@ def fit_blocks(corner, folder):
             {name: sum(seconds) for name, seconds in spent.items()})
 
 
-FITS = {"bands_up":   lambda corner, folder, step, schematic: fit_bands(corner, folder / "bands_up", 1, step,
-                                                                        schematic),
-        "bands_down": lambda corner, folder, step, schematic: fit_bands(corner, folder / "bands_down", -1, step,
-                                                                        schematic),
-        "blocks":     lambda corner, folder, step, schematic: fit_blocks(corner, folder / "blocks")}
+FITS = {"bands_up":   lambda corner, folder, step: fit_bands(corner, folder / "bands_up", 1, step),
+        "bands_down": lambda corner, folder, step: fit_bands(corner, folder / "bands_down", -1, step),
+        "blocks":     lambda corner, folder, step: fit_blocks(corner, folder / "blocks")}
 
 
-def run_fit(name, corner, folder, band_step=None, schematic_buffers=False):
-    return FITS[name](corner, Path(folder), band_step, schematic_buffers)
+def run_fit(name, corner, folder, band_step=None):
+    return FITS[name](corner, Path(folder), band_step)
 
 
-def run_fits(corner, folder, workers, names=tuple(FITS), band_step=None, schematic_buffers=False):
+def run_fits(corner, folder, workers, names=tuple(FITS), band_step=None):
     """The named fits, each in its own process. Returns their values by name
     and the CPU seconds by part."""
     context = multiprocessing.get_context("fork")
     with concurrent.futures.ProcessPoolExecutor(max_workers=spicerun.workers(workers), mp_context=context) as pool:
-        futures = {name: pool.submit(run_fit, name, corner, folder, band_step, schematic_buffers)
-                   for name in names}
+        futures = {name: pool.submit(run_fit, name, corner, folder, band_step) for name in names}
         results = {name: future.result() for name, future in futures.items()}
     cpu = {}
     for name, (_, seconds) in results.items():
@@ -266,7 +262,7 @@ def model_bench(corner, folder, workers=WORKERS):
     folder = spicerun.prepare(Path(folder).resolve())
     spicerun.write_describe(folder)
 
-    fits, cpu = run_fits(corner, folder, workers, schematic_buffers=True)
+    fits, cpu = run_fits(corner, folder, workers)
     values, measured = model_params(corner, fits)
     params_path = folder / "achtileclock.params"
     parameter_files.write(params_path, values, params_comment(corner, folder, measured))

@@ -59,9 +59,9 @@ BLOCKS        = ("Xdac", "Xring", "Xout")
 BIT_BUFFERS   = tuple(f"Xbb{bit}" for bit in (4, 3, 2, 1, 0))
 # The extracted view of the bit buffers holds the solver at more iterations
 # a step through its sub-ohm networks, although the bits sit still in every
-# measuring window. The vco and model benches take their schematic view
-# (design notes, section 9.5). The divider's input gate loads the ring and
-# keeps its extracted view.
+# measuring window. The vco bench takes their schematic view (design notes,
+# section 9.5). The divider's input gate loads the ring and keeps its
+# extracted view.
 BUFFER_CELL   = "HB1xp67_ASAP7_75t_L"
 KICK          = "v(xring.a)=0"
 OUTPUT        = "v(clk_out)"
