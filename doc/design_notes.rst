@@ -1248,7 +1248,7 @@ places left are one band fit a corner shared by the model and loop
 benches, the kit buffers of the band sweep in their schematic view (one
 band sweep took 77 CPU s against 87 s with the extracted view, tree
 39b59d9), and the model bench's crossing rows, which cost 507 and 522 CPU s
-against 314 to 361 s at the corners.
+against 314 to 361 s at the corners. Sections 9.5 to 9.8 take them up.
 
 9.2 Processes a core
 --------------------
@@ -1325,3 +1325,179 @@ process and the flow two threads before. Each bench's time-out is now at
 least three times its command's longest CPU at a corner in the run at
 00c7fe6 (vco and model 30 minutes, loop 75, spur 20), as a net for a hang
 only; every run stops by its own count of steps or cycles.
+
+9.5 Bit buffers of the band sweep in their schematic view
+---------------------------------------------------------
+
+The band table of the vco bench now takes the kit's schematic view of the
+five bit buffers (HB1xp67_ASAP7_75t_L) between the band sources and the DAC
+and ring. The bits sit still in every measuring window. The divider's input
+gate (NAND2xp5_ASAP7_75t_L) loads the ring and keeps its extracted view.
+
+One sweep deck of the model bench (slow, bands 23 to 27, 6889 time points)
+was run three times back to back on one core (tree f8146c4, schematic). The
+results are given below. The plateau frequencies moved by no more than the
+step pattern alone moves them (up to 0.04 %, section 4.15).
+
+=====================================  =======  ==========  =================
+Kit view in the sweep                  CPU (s)  Iterations  Plateaus against
+                                                (1000)      the first row
+=====================================  =======  ==========  =================
+Extracted, as before                   54.5     24.38
+Schematic bit buffers                  52.0     24.34       -96 to +180 ppm
+Schematic bit buffers and input gate   50.4     24.82       -47 to +158 ppm
+=====================================  =======  ==========  =================
+
+The bit buffers therefore save 4.6 % of a sweep. The input gate would save
+3 % more, but it was not tried at the corners.
+
+The vco bench at typical, slow and fast and the model bench at typical,
+slow, fast and its two crossings (slow_cold, fast_passives) ran with the
+schematic buffers in their band sweeps (tree f8146c4) and without them
+(tree 496fb22), schematic. Each ran by hand in the sign-off's environment,
+with its corner header and netlist, one ngspice process a bench and two
+benches at once. The machine was shared with other work, and its load moved
+the CPU of the parts that the change does not touch (pump, PFD, comparator
+and divider fits, model build) by up to 25 % between runs, so the CPU rows
+below show the load as much as the change. The saving is the one of the
+sweeps above. Every cell gives the figure before and after.
+
+==================  ===============  ===============  ===============
+Figure              typical          slow             fast
+==================  ===============  ===============  ===============
+fmin_ghz            1.91162 1.91157  1.85659 1.85656  2.1499  2.14988
+fmax_ghz            7.3541  7.35651  6.54394 6.54422  8.26178 8.26114
+overlap_pct         55.1606 55.2824  47.011  47.0335  62.6626 62.5689
+kvco_ratio          1.15316 1.1574   1.32226 1.31823  1.11138 1.1068
+switch_cpu_s        13.9    10.6     12.6    12.8     19.8    10.0
+cpu_s               461.1   318.6    322.6   334.6    593.9   424.9
+==================  ===============  ===============  ===============
+
+No figure of the vco bench moved by more than 0.6 % of its margin to the
+limit (kvco_ratio at slow). The model bench gave the figures below with the
+same change, at its corners and at its crossings.
+
+==================  ===============  ===============  ===============
+Figure              typical          slow             fast
+==================  ===============  ===============  ===============
+bw_min_mhz          4.87887 4.88328  4.03568 4.04459  5.58038 5.58043
+bw_max_mhz          5.61377 5.62103  4.78454 4.7901   6.15906 6.1582
+pm_min_deg          61.1217 61.1129  60.7111 60.6987  60.1491 60.1492
+relock_us           0.596   0.596    0.852   0.852    0.528   0.528
+cold_start_us       2.492   2.492    2.892   2.896    2.492   2.48
+cpu_bands_up_s      83.4    88.7     149.7   132.6    121.3   86.5
+cpu_bands_down_s    149.8   159.3    165.6   133.1    294.4   258.1
+cpu_s               298.0   318.4    370.4   313.1    512.7   434.6
+==================  ===============  ===============  ===============
+
+==================  ===============  ===============
+Figure              slow_cold        fast_passives
+==================  ===============  ===============
+bw_min_mhz          4.37818 4.4299   4.60205 4.59213
+bw_max_mhz          4.88035 4.86823  5.12179 5.1422
+pm_min_deg          60.5    60.5275  59.951  59.9018
+relock_us           0.86    0.86     0.88    0.88
+cold_start_us       2.76    2.764    2.616   2.612
+cpu_bands_up_s      192.5   154.5    200.2   142.2
+cpu_bands_down_s    232.3   152.8    236.3   150.6
+cpu_s               498.9   358.5    529.8   360.4
+==================  ===============  ===============
+
+The model bench was put back to the extracted view. At slow_cold its least
+bandwidth moved from 4.378 to 4.430 MHz, 3.75 % of the margin of the
+crossing row, because the KVCO of band 29 at N = 24 went from 1.573 to
+1.604 GHz/V. The bench reads that slope over about 0.1 V from plateaus that
+the step pattern alone moves by up to 0.04 %, so any change to the sweep's
+deck can move it by a few percent. Every other figure of the model bench
+moved by less than 1 % of its margin. The loop bench, the lock-band search
+of the spur and jitter benches and the overlap seeds keep the extracted
+view as well.
+
+The vco bench runs three times in CI, with band tables of about 1330 CPU s
+in all at the CPU of the runs before the change, so the change saves about
+1 CPU minute a CI run.
+
+9.6 One model build for the unit tests
+--------------------------------------
+
+The model harness tests and the step response test of the model stage each
+built the model with Verilator, 27.9 and 25.5 s of the 68.8 CPU s that
+pytest took (its own durations, tree f8146c4 with the band sweep test of
+section 9.5 not yet committed). They now share one build in a session
+fixture. pytest took 34.8 CPU s afterwards (tree 8d3090b), with the same
+517 tests passed. This saves about 0.5 CPU minute of ``make test``.
+
+The other parts of ``make test`` were measured one after the other on one
+core (trees 496fb22 and f8146c4, which do not differ in them), as given
+below. The divider and preset checks are single transistor runs at their
+step bounds and were left as they are.
+
+================  =======
+Part              CPU (s)
+================  =======
+divider_check     330.6
+preset_check      263.5
+bringup           29.6
+logic_tests       0.3
+unit_tests        68.8
+================  =======
+
+9.7 Liberty of the flow steps
+-----------------------------
+
+Each of the 16 OpenROAD steps of the flow reads the Liberty of both corners
+before its own work. That takes about 6.5 CPU s a step and 104 s a run, and
+it is most of the cost of the floorplan and placement steps. Reading the slow
+corner's five files took 4.35 CPU s from the platform's gzip files and
+3.22 s from plain copies. ``flow/run.sh`` now writes plain copies of both
+corners' files into the run folder once (about 6 CPU s with the two
+queries of the flow's file lists) and passes them to every step. The
+synthesis keeps the platform's files.
+
+The flow bench ran before (tree 496fb22) and after (tree 8d3090b) with one
+routing thread. Its figures, the route log's violations and wire length,
+the corner slack report, the final SDC and the final report's metrics were
+identical. It took 527.2 CPU s before and 441.9 s after, on a machine
+whose load differed between the two runs (detailed routing alone took
+287.2 and 237.2 s). From the Liberty reads measured alone the change saves
+about 30 CPU s a flow run, so about 1 CPU minute a CI run with the rerun of
+the fault flow_no_derate.
+
+9.8 Where the CPU goes
+----------------------
+
+Under ``signoff sim --corner C`` the crossing rows run too, at corner C with
+their own conditions. A model bench at typical therefore made three runs
+(typical 298.0 CPU s, at -40 C 438.2 s, with the passives 20 % high
+348.9 s, tree 496fb22), so a single corner is better run in the sign-off's
+environment by hand, as in section 9.5.
+
+The crossing rows of the model bench cost more than its corners for two
+reasons. Below 0 C every band sweep steps at 3 ps in place of 4 ps (the
+vco bench's cold bound), and the fast corner is at -40 C as well, which
+made it as costly as the crossings here (512.7 CPU s against 370.4 s at
+slow, tree 496fb22). A corner whose ring cannot reach 6.0 GHz or 3.0 GHz
+from the first chunk of bands also runs a second transient. Typical
+measured bands 4 to 22, slow and fast_passives 4 to 27, slow_cold 4 to 30
+and fast 2 to 22. The pump and PFD fits cost more below 0 C as well (the
+pump 11.9 CPU s at typical against 34.9 s at typical and -40 C, the PFD
+4.3 s at slow against 18.5 s at slow_cold).
+
+The flow spends 287 of its 527 CPU s in detailed routing and about 104 s
+in the Liberty reads of section 9.7. After the last file that the bench
+reads, only the GDS merge (3.7 CPU s), which the routed-logic plot reads,
+and the IR drop analysis inside the final report are left, so the flow was
+not cut short.
+
+Every model and loop bench run builds the model once (20 to 27 CPU s in
+the compiler), eleven builds in CI, and the bring-up builds its own top.
+The build flags are set where the model is built and were left as they
+are (section 4.21).
+
+The changes of sections 9.5 to 9.7 save about 2.5 CPU minutes a CI run, well
+short of the 15 to 20 minutes that the drift bench and the larger logic
+need. The band fits of the model and loop benches, about 45 CPU minutes a CI
+run, are the largest part left. No change to their sweep deck can keep every
+figure within 2 % of its margin while the least bandwidth at slow_cold
+reads a slope that the step pattern alone moves by a few percent of its
+margin (section 9.5).
