@@ -22,9 +22,9 @@ FLOW_HOME ?= /opt/orfs/flow
 
 setup:
 	if command -v apt-get >/dev/null; then apt-get update -qq && \
-	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make rsync >/dev/null; fi
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make rsync ccache >/dev/null; fi
 	python3 -m pip install -q -r requirements.txt
-	for tool in ngspice iverilog yosys verilator openroad klayout cc signoff; do \
+	for tool in ngspice iverilog yosys verilator openroad klayout cc ccache signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	test -f /opt/pdk/asap7/models/osdi/bsimcmg.osdi || { echo "missing ASAP7 OSDI model" >&2; exit 1; }
 	test -f $(FLOW_HOME)/platforms/asap7/config.mk || { echo "missing ORFS asap7 platform under $(FLOW_HOME)" >&2; exit 1; }

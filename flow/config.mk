@@ -53,13 +53,12 @@ export SKIP_REPORT_METRICS    = 1
 export POST_FINAL_REPORT_TCL  = $(DESIGN_DIR)/corner_slack.tcl
 
 # Threads
-# Detailed routing is about half the run. It runs with two threads where
-# the machine has two cores or more, because the flow fault is the last long
-# job of a sign-off run on two cores, when the other benches have left their
-# cores idle. No more than two: on a machine with more cores the sign-off
-# runs a bench a core, and a thread a core here would slice the others'
-# cores. The routed figures do not depend on the thread count, although 2
-# threads take about 15 % more CPU time than one.
+# Under the sign-off the flow routes on one thread, because the sign-off
+# keeps every core busy with a bench of its own, and one thread takes about
+# 15 % less CPU time than two. Run by hand it takes two threads where the
+# machine has two cores or more. The routed figures do not depend on the thread count.
 # signoff sets OMP_NUM_THREADS to 1 for a bench, which nproc would follow, so
 # the count is taken without it.
-export NUM_CORES             ?= $(shell n=$$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc); [ "$$n" -gt 2 ] && n=2; echo $$n)
+export NUM_CORES             ?= $(shell if [ -n "$$SIGNOFF_DIR" ]; then echo 1; else \
+                                  n=$$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc); \
+                                  [ "$$n" -gt 2 ] && n=2; echo $$n; fi)

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import math
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -49,6 +50,20 @@ def _tail(path, lines=20):
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
+def build_environment():
+    """Environment of a model build, with ccache where the machine has it.
+
+    Every bench and test builds the same model from the same sources, so the
+    compiler's objects are shared through a cache in the project's build
+    folder. A missed lookup compiles as before.
+    """
+    environment = dict(os.environ)
+    if shutil.which("ccache"):
+        environment["OBJCACHE"] = "ccache"
+        environment["CCACHE_DIR"] = str(ROOT / "build" / "ccache")
+    return environment
+
+
 def build(folder):
     """Compile model/*.sv and rtl/*.sv into folder, and return the binary."""
     folder = Path(folder).resolve()
@@ -62,7 +77,8 @@ def build(folder):
                "-Mdir", str(objects), "-o", TOP] + [str(path) for path in sources()]
     with open(log, "w") as handle:
         try:
-            status = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
+            status = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                    env=build_environment()).returncode
         except FileNotFoundError:
             raise ModelError("verilator not found") from None
     binary = objects / TOP

@@ -383,3 +383,19 @@ def test_params_refuse_a_far_table_apart_from_its_temperature(tmp_path):
     values = far_plan(bands=[3, 7])
     params.write(tmp_path / "far.params", values)
     assert params.read(tmp_path / "far.params") == params.check(values)
+
+
+# ---------------------------------------------------------------------------
+# Build environment
+# ---------------------------------------------------------------------------
+def test_build_shares_objects_through_ccache(monkeypatch):
+    monkeypatch.setattr(harness.shutil, "which", lambda name: "/usr/bin/ccache" if name == "ccache" else None)
+    environment = harness.build_environment()
+    assert environment["OBJCACHE"] == "ccache"
+    assert environment["CCACHE_DIR"] == str(harness.ROOT / "build" / "ccache")
+
+
+def test_build_without_ccache_compiles_plainly(monkeypatch):
+    monkeypatch.setattr(harness.shutil, "which", lambda name: None)
+    monkeypatch.delenv("OBJCACHE", raising=False)
+    assert "OBJCACHE" not in harness.build_environment()

@@ -37,7 +37,8 @@ class HarnessError(RuntimeError):
 def checked(command, log, cwd):
     with open(log, "w") as handle:
         try:
-            return subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT).returncode
+            return subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT,
+                                  env=harness.build_environment()).returncode
         except FileNotFoundError:
             raise HarnessError(f"{command[0]} not found") from None
 
