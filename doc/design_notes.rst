@@ -1584,3 +1584,35 @@ run, are the largest part left. No change to their sweep deck can keep every
 figure within 2 % of its margin while the least bandwidth at slow_cold
 reads a slope that the step pattern alone moves by a few percent of its
 margin (section 9.5).
+
+9.9 The tracking logic in CI
+----------------------------
+
+The tracking logic brings the flow from 561 CPU s in the closing CI run at
+tree 00c7fe6 to about 1300 s (1255 to 1581 s in four runs at trees 68d715d
+and 698c42a on a shared machine, routed layout), because its BAND_TABLE
+entries carry 260 more flip-flops (section 7.6). A lower core utilisation
+did not help: at 30 and 25 % in place of 40 % the flow took 1255 and
+1358 CPU s and its detailed routing 13.3 and 15.1 CPU minutes, within the
+spread of the runs at 40 %. Four changes take that cost out of CI's wall
+time again.
+
+* The flow bench reads the derate of the constraints before the flow. With
+  none it prints a derate of 0 and stops without routing, since the flow
+  would time and repair the logic with no on-chip variation. The fault
+  flow_no_derate therefore costs seconds in place of a whole flow. The
+  judged figure of a whole run still comes from the final SDC.
+* Every model build compiles the same C++ from the same sources, so the
+  builds share their objects through ccache in the project's build folder.
+  The model with the tracking logic took 46.1 CPU s to build from a clean
+  clone at tree e58f20c, and a second build in another folder 2.9 s.
+* Under the sign-off the flow routes on one thread, which took about 15 %
+  less CPU than two (section 9.8), and it is the first bench of the
+  configuration, so it starts at once beside the others in place of last.
+* The savings of sections 9.5 to 9.7.
+
+By the figures of the run at 00c7fe6, the flow adds about 12 CPU minutes,
+the flow fault gives back 9, the shared model builds about 2, one routing
+thread about 3 and sections 9.5 to 9.7 about 2.5, while the logic bench's
+21 cases, its fault and the harness's ramp case add about 2. The sum is
+about 214 CPU minutes. The closing CI run of this work is the record.
