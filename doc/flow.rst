@@ -17,7 +17,9 @@ FOLDER`` calls the flow's own Makefile with ``flow/config.mk`` and
 Nothing is written into the flow's install. ``make flow`` runs it into
 ``build/flow``.
 
-Synthesis maps the logic to 1,771 cells (225 um2), 218 of them flip-flops.
+Synthesis maps the logic to 4,820 cells (593 um2), 519 of them flip-flops
+(tree 698c42a). The trim and drift fields of the 13 band table entries
+account for 260 of the flip-flops.
 Every flip-flop is the kit's DFFASRHQNx1, whose unused set input takes a tie
 cell of its own, so the routed block carries over 200 tie cells.
 
@@ -50,7 +52,8 @@ DETAILED_ROUTE_ARGS                 the flow's own and -no_pin_access   Detailed
                                                                         that global routing stored
 SKIP_REPORT_METRICS                 1                                   No figure comes from the metrics reports
 POST_FINAL_REPORT_TCL               flow/corner_slack.tcl               Worst slack of each corner after routing
-NUM_CORES                           nproc                               Threads for OpenROAD, see section 7
+NUM_CORES                           1 under the sign-off, else nproc    Threads for OpenROAD, see section 7
+                                    up to 2
 ==================================  ==================================  ==========================================
 
 The platform assigns MAKE_TRACKS after the design's configuration is read,
@@ -202,11 +205,13 @@ the runs that led to these settings.
 ========
 
 The flow fault (``tests/faults/flow_no_derate.patch``) leaves the derate out
-of the constraints. The flow then times both corners with no on-chip
-variation and its final SDC holds no derate, so derate_pct is 0 and the
-specification's flow_derate row fails. The figures below come from ``signoff
-sim`` of the flow bench on a copy of tree 1b9ed76 with the patch applied, with
-NUM_CORES=2 (folder ``/tmp/flow/fault1``).
+of the constraints. The flow bench reads the derate of the constraints
+before it starts the flow, and with none it prints a derate_pct of 0 and
+stops without routing, so the specification's flow_derate row fails within
+seconds. Routed, the same fault gave the figures below, from ``signoff
+sim`` of the flow bench on a copy of tree 1b9ed76 with the patch applied,
+with NUM_CORES=2 (folder ``/tmp/flow/fault1``), before the bench read the
+constraints first.
 
 =======================  ==========  ===========  ==========
 Figure                   Value       Limit        Row
@@ -309,8 +314,9 @@ margin at fast. The derate and the violation count did not move.
 
 The CPU time also depends on the thread count. The same flow at e757b5f took
 793 CPU s on 2 threads and 685 s on one (runs A15 and A16), with the same
-route. The flow keeps a thread a core, for the wall time of the fault at the
-end of a sign-off run.
+route. Under the sign-off the flow now routes on one thread, since the
+fault no longer routes at the end of a sign-off run and every core is busy
+with a bench of its own (design notes, section 9.9).
 
 7.3 Scaling
 -----------
