@@ -57,8 +57,9 @@ def main(arguments):
 
     # Constraints
     # Constraints without a derate would time and repair the logic with no
-    # on-chip variation, so the flow is not run on them. The judged figure
-    # still comes from the final SDC that the flow writes.
+    # on-chip variation, so the flow is not run on them. The derate row then
+    # fails on its figure and every routed row on its missing one. With a
+    # derate the judged figure comes from the final SDC that the flow writes.
     try:
         source_derate = measure.derate_pct(read(CONSTRAINTS))
     except MeasureError as error:
@@ -67,9 +68,9 @@ def main(arguments):
         return 1
     if source_derate <= 0:
         print(f"derate_pct = {source_derate:.4f}")
-        print(f"the constraints hold no derate, so the flow is not run: {CONSTRAINTS}")
+        print(f"the constraints hold no derate, so the flow is not run and no routed figure is printed: {CONSTRAINTS}")
         print(f"cpu_s = {spicerun.cpu_seconds():.1f}")
-        return 1
+        return 0
 
     # Flow
     start = time.monotonic()

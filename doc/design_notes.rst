@@ -1607,12 +1607,26 @@ time again.
   The model with the tracking logic took 46.1 CPU s to build from a clean
   clone at tree e58f20c, and a second build in another folder 2.9 s.
 * Under the sign-off the flow routes on one thread, which took about 15 %
-  less CPU than two (section 9.8), and it is the first bench of the
-  configuration, so it starts at once beside the others in place of last.
+  less CPU than two (section 9.8). The sign-off starts the runs in the
+  order of the rows that need them, not of the benches, so the flow started
+  about 37 minutes into the sign-off beside the loop bench at fast, and the
+  comparator, crossing and fault runs went on beside it.
 * The savings of sections 9.5 to 9.7.
 
 By the figures of the run at 00c7fe6, the flow adds about 12 CPU minutes,
 the flow fault gives back 9, the shared model builds about 2, one routing
 thread about 3 and sections 9.5 to 9.7 about 2.5, while the logic bench's
 21 cases, its fault and the harness's ramp case add about 2. The sum is
-about 214 CPU minutes. The closing CI run of this work is the record.
+about 214 CPU minutes.
+
+The closing CI run at tree e8a996e, on a clean clone with HOME empty under
+``taskset -c 0,1``, took 94.8 minutes and 180.6 CPU minutes by its own
+total, 169.2 by the benches' own counts (loop 51.1, model 26.2, flow 17.0,
+vco 17.0, comparator 8.5, phase 8.2, spur 7.8, jitter 4.0, logic 0.3,
+faults 29.0) and 10.2 for ``make test``. Every row and three of the four
+faults passed, and the rows of the pending list stood open. The flow fault
+was not caught: the bench stopped at the constraints with exit status 1, so
+the sign-off read the run as giving no value, whereas a fault must take its
+row from pass to fail. The bench now exits 0 after printing a derate of 0,
+and the faulted bench then gave ``row flow_derate, missed: 0 %`` under
+``signoff sim`` on a patched copy, with every routed row unmeasured.

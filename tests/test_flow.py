@@ -158,8 +158,9 @@ def run_bench(monkeypatch, tmp_path, constraints):
 def test_constraints_without_derate_stop_before_the_flow(monkeypatch, tmp_path, capsys):
     status, folder = run_bench(monkeypatch, tmp_path, CASES / "flow_derate_none.sdc")
     out = capsys.readouterr().out
-    assert status == 1
+    assert status == 0
     assert "derate_pct = 0.0000" in out
+    assert "slack" not in out
     assert not (folder / "orfs.ran").exists()
 
 
