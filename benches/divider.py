@@ -5,6 +5,7 @@
 import argparse
 import concurrent.futures
 import multiprocessing
+import os
 import sys
 from pathlib import Path
 
@@ -25,7 +26,7 @@ CORNERS = ("typical", "slow", "fast")
 
 RATIOS       = range(12, 25)
 F_REF        = 250e6
-PERIODS      = 1
+PERIODS      = 3
 WORKERS      = 2
 T_STEP       = 2.5e-12
 XMU          = 0.45
@@ -207,14 +208,17 @@ def check(corner, folder, ratios=RATIOS, periods=PERIODS, workers=WORKERS):
                    for ratio, frequency, phase in settings(ratios)}
         rows = []
         for ratio, frequency, phase in settings(ratios):
+            stopped = False
             try:
                 cycles, delay, counts, seconds = futures[ratio].result()
                 failed = measure.misses(ratio, cycles, counts, periods)
             except (spicerun.SimulationError, MeasureError) as error:
                 cycles, delay, counts, seconds = None, None, [], 0.0
                 failed = [summary(error)]
+                stopped = isinstance(error, spicerun.SimulationError)
             rows.append({"ratio": ratio, "frequency": frequency, "phase": phase, "cycles": cycles,
-                         "delay": delay, "counts": counts, "cpu_s": seconds, "misses": failed})
+                         "delay": delay, "counts": counts, "cpu_s": seconds, "misses": failed,
+                         "stopped": stopped})
     return rows
 
 
@@ -222,14 +226,15 @@ def check(corner, folder, ratios=RATIOS, periods=PERIODS, workers=WORKERS):
 # Check
 # ---------------------------------------------------------------------------
 def report(rows, corner, folder):
-    print(f"divider check at {corner['corner']}, clk at N x {F_REF / 1e6:.0f} MHz, run {folder}")
-    print("  N   clk GHz  clk at release  first edge  delay ps  division  cpu s")
+    print(f"divider check at {corner['corner']} ({corner['vdd']:g} V, {corner['temp']:g} C), "
+          f"clk at N x {F_REF / 1e6:.0f} MHz, run {folder}")
+    print("  N   clk GHz  clk at release  first edge  delay ps  division     cpu s")
     for row in rows:
         cycles = "-" if row["cycles"] is None else str(row["cycles"])
         delay = "-" if row["delay"] is None else f"{row['delay'] * 1e12:.1f}"
         counts = " ".join(str(count) for count in row["counts"]) or "-"
         print(f"  {row['ratio']:<3d} {row['frequency'] / 1e9:<8.2f} {row['phase']:<15s} {cycles:<11s} "
-              f"{delay:<9s} {counts:<9s} {row['cpu_s']:.1f}")
+              f"{delay:<9s} {counts:<12s} {row['cpu_s']:.1f}")
     for row in rows:
         for reason in row["misses"]:
             print(f"N = {row['ratio']}: {reason}", file=sys.stderr)
@@ -241,10 +246,25 @@ def report(rows, corner, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Divider release and division for N = 12 to 24.")
-    parser.add_argument("folder")
+    parser.add_argument("folder", nargs="?",
+                        help="run folder of a check outside the sign-off; without it the corner "
+                             "comes from the sign-off's environment")
     parser.add_argument("--corner", choices=CORNERS + tuple(vco.CROSSINGS), default="typical")
     parser.add_argument("--workers", type=int, choices=(1, 2), default=WORKERS)
     arguments = parser.parse_args(argv)
+
+    # Under the sign-off a miscount is the row's figure, and only a run that
+    # does not finish stops the bench.
+    if arguments.folder is None:
+        corner = spicerun.corner_from_environment()
+        folder = spicerun.prepare(corner["dir"])
+        write_describe(folder)
+        rows = check(corner, folder, workers=arguments.workers)
+        report(rows, corner, folder)
+        stopped = [row for row in rows if row["stopped"]]
+        for row in stopped:
+            print(f"divider check failed: N = {row['ratio']} did not finish", file=sys.stderr)
+        return 1 if stopped else 0
 
     folder = spicerun.prepare(arguments.folder)
     corner = own_corner(arguments.corner, folder)

@@ -159,15 +159,31 @@ def test_run_record_known_answer(tmp_path):
     assert delay == pytest.approx(DELAY, abs=0.5e-12)
 
 
-def test_check_covers_the_first_edge_and_one_period():
-    assert misses(13, 13, [13], bench.PERIODS) == []
-    assert misses(13, 13, [], bench.PERIODS) == ["0 whole output periods, 1 are needed"]
-    assert misses(13, 13, [14], bench.PERIODS) == ["division by 14"]
-    # the 2N-th source edge after the release launches the second fb edge
+def test_check_covers_the_first_edge_and_three_periods():
+    assert bench.PERIODS == 3
+    assert misses(13, 13, [13, 13, 13], bench.PERIODS) == []
+    assert misses(13, 13, [13], bench.PERIODS) == ["1 whole output periods, 3 are needed"]
+    assert misses(16, 16, [16, 4, 16], bench.PERIODS) == ["division by 4"]
+    # the 4N-th source edge after the release launches the fourth fb edge
     for ratio, frequency, phase in bench.settings():
         release, stop = bench.timing(ratio, frequency, phase, bench.PERIODS)
-        last = (math.floor(release * frequency) + 2 * ratio) / frequency
+        last = (math.floor(release * frequency) + 4 * ratio) / frequency
         assert stop - last == pytest.approx(0.5 / frequency)
+
+
+def test_late_miscount_is_found():
+    # A false fb edge in the second period, as a leaking cell gives it.
+    t, clk, fb = record([16, 32, 36, 52, 56], cycles=70)
+    counts = divisions(t, clk, fb, RELEASE, VDD / 2)
+    assert counts == [16, 4, 16, 4]
+    assert misses(16, 16, counts, bench.PERIODS) == ["division by 4, 4"]
+
+
+def test_sign_off_mode_needs_its_environment(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(spicerun.SimulationError, match="sign-off environment lacks"):
+        bench.main([])
 
 
 def test_each_setting_runs_at_its_own_rate():
