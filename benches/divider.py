@@ -51,6 +51,37 @@ BLOCKS       = ("div23",)
 PFD          = ROOT / "spice/pfd.sp"
 SAVED        = "v(clk) v(fb) v(div_rst)"
 
+# Storage nodes and the clock whose phases each one holds through, for the
+# hold run (DIVIDER_HOLD=1). The window of a phase opens HOLD_SETTLE after
+# its edge, once the node has made its own edge at fast and 125 C.
+CELL_NODES   = ("a", "b", "d", "e", "q2b", "g", "h")
+CELL_CLOCKS  = ("clk0", "ck1", "ck2", "ck3")
+HOLD_SETTLE  = 60e-12
+
+
+def hold_nodes():
+    """{storage node: (its vector, its clock's vector)} of the divider."""
+    nodes = {}
+    for cell, clock in enumerate(CELL_CLOCKS):
+        for name in CELL_NODES:
+            nodes[f"xc{cell}.{name}"] = (f"v(xdiv.xc{cell}.{name})", f"v(xdiv.{clock})")
+        nodes[f"o{cell}"] = (f"v(xdiv.o{cell})", f"v(xdiv.{clock})")
+        nodes[f"m{cell}"] = (f"v(xdiv.m{cell})", f"v(xdiv.{clock})")
+    for gate, clock in enumerate(("v(clk)", "v(xdiv.o0)", "v(xdiv.o1)", "v(xdiv.o2)")):
+        nodes[f"en{gate}"] = (f"v(xdiv.en{gate})", clock)
+    for name in ("r", "s", "fbb"):
+        nodes[name] = (f"v(xdiv.{name})", "v(xdiv.clk0)")
+    return nodes
+
+
+def saved_vectors(hold):
+    if not hold:
+        return SAVED
+    extra = []
+    for vector, clock in hold_nodes().values():
+        extra += [name for name in (vector, clock) if name not in extra and name not in SAVED.split()]
+    return " ".join([SAVED] + extra)
+
 
 # ---------------------------------------------------------------------------
 # Corner files for runs outside the sign-off
@@ -98,8 +129,9 @@ def timing(ratio, frequency, phase, periods):
     return release, stop
 
 
-def deck(corner, ratio, frequency, phase, periods):
+def deck(corner, ratio, frequency, phase, periods, hold=False):
     vdd = corner["vdd"]
+    saved = saved_vectors(hold)
     period = 1 / frequency
     release, stop = timing(ratio, frequency, phase, periods)
     levels = "\n".join(f"Vn{4 - index} n{4 - index} 0 {vdd * bit}"
@@ -150,9 +182,9 @@ Cw3  fb      0 {{cwire}}
 .control
 set wr_singlescale
 set wr_vecnames
-save {SAVED}
+save {saved}
 tran {T_STEP / 5:.4e} {stop:.6e} 0 {T_STEP:.4e} uic
-wrdata divider.dat {SAVED}
+wrdata divider.dat {saved}
 echo SIMULATION DONE
 .endc
 .end
@@ -162,8 +194,8 @@ echo SIMULATION DONE
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-def read_run(folder, threshold, periods):
-    """(cycles, delay_s, divisions) of one finished run."""
+def read_run(folder, threshold, periods, hold=False):
+    """(cycles, delay_s, divisions, holds) of one finished run."""
     table = read_wrdata(Path(folder) / "divider.dat")
     t = table["time"]
     releases = falling_edges(t, table["v(div_rst)"], threshold)
@@ -171,21 +203,26 @@ def read_run(folder, threshold, periods):
         raise MeasureError(f"{releases.size} releases of div_rst in the record, one is needed")
     cycles, delay = measure.first_edge(t, table["v(clk)"], table["v(fb)"], releases[0], threshold)
     counts = measure.divisions(t, table["v(clk)"], table["v(fb)"], releases[0], threshold) if periods else []
-    return cycles, delay, counts
+    holds = {}
+    if hold:
+        for name, (vector, clock) in hold_nodes().items():
+            holds[name] = measure.hold_departure(t, table[clock], table[vector], 2 * threshold,
+                                                 releases[0], HOLD_SETTLE)
+    return cycles, delay, counts, holds
 
 
-def run_setting(corner, folder, ratio, frequency, phase, periods):
-    """One run; returns (cycles, delay_s, divisions, cpu_s)."""
+def run_setting(corner, folder, ratio, frequency, phase, periods, hold=False):
+    """One run; returns (cycles, delay_s, divisions, holds, cpu_s)."""
     folder = spicerun.prepare(folder)
     write_describe(folder)
-    seconds = spicerun.run(folder, "divider.sp", deck(corner, ratio, frequency, phase, periods))
-    cycles, delay, counts = read_run(folder, corner["vdd"] / 2, periods)
-    return cycles, delay, counts, seconds
+    seconds = spicerun.run(folder, "divider.sp", deck(corner, ratio, frequency, phase, periods, hold))
+    cycles, delay, counts, holds = read_run(folder, corner["vdd"] / 2, periods, hold)
+    return cycles, delay, counts, holds, seconds
 
 
 def divider_latency(corner, folder, n=24, spent=None):
     """(cycles_to_first_edge, delay_s) at N = n, clocked at n times the reference."""
-    cycles, delay, _, seconds = run_setting(corner, folder, n, n * F_REF, "low", 0)
+    cycles, delay, _, _, seconds = run_setting(corner, folder, n, n * F_REF, "low", 0)
     if spent is not None:
         spent.append(seconds)
     return cycles, delay
@@ -198,27 +235,27 @@ def summary(error):
     return (telling or lines or ["no message"])[0]
 
 
-def check(corner, folder, ratios=RATIOS, periods=PERIODS, workers=WORKERS):
+def check(corner, folder, ratios=RATIOS, periods=PERIODS, workers=WORKERS, hold=False):
     """Every setting's run, two at a time; returns rows in ratio order."""
     folder = Path(folder)
     context = multiprocessing.get_context("fork")
     with concurrent.futures.ProcessPoolExecutor(max_workers=spicerun.workers(workers), mp_context=context) as pool:
         futures = {ratio: pool.submit(run_setting, corner, folder / f"n{ratio}", ratio, frequency,
-                                      phase, periods)
+                                      phase, periods, hold)
                    for ratio, frequency, phase in settings(ratios)}
         rows = []
         for ratio, frequency, phase in settings(ratios):
             stopped = False
             try:
-                cycles, delay, counts, seconds = futures[ratio].result()
+                cycles, delay, counts, holds, seconds = futures[ratio].result()
                 failed = measure.misses(ratio, cycles, counts, periods)
             except (spicerun.SimulationError, MeasureError) as error:
-                cycles, delay, counts, seconds = None, None, [], 0.0
+                cycles, delay, counts, holds, seconds = None, None, [], {}, 0.0
                 failed = [summary(error)]
                 stopped = isinstance(error, spicerun.SimulationError)
             rows.append({"ratio": ratio, "frequency": frequency, "phase": phase, "cycles": cycles,
                          "delay": delay, "counts": counts, "cpu_s": seconds, "misses": failed,
-                         "stopped": stopped})
+                         "stopped": stopped, "holds": holds})
     return rows
 
 
@@ -238,10 +275,28 @@ def report(rows, corner, folder):
     for row in rows:
         for reason in row["misses"]:
             print(f"N = {row['ratio']}: {reason}", file=sys.stderr)
+    report_holds(rows)
     missed = sum(1 for row in rows if row["misses"])
     print(f"settings_missed = {missed}")
     print(f"cpu_s = {sum(row['cpu_s'] for row in rows):.1f}")
     return missed
+
+
+def report_holds(rows):
+    """Each storage node's worst departure over the settings, and the worst."""
+    worst = {}
+    for row in rows:
+        for name, found in row["holds"].items():
+            if name not in worst or found[0] > worst[name][0]:
+                worst[name] = (*found, row["ratio"])
+    if not worst:
+        return
+    print("  node      held  departure mV  phase ps  N   phase start ns")
+    for name, (departure, phase, level, start, ratio) in sorted(worst.items(), key=lambda item: -item[1][0]):
+        print(f"  {name:<9s} {level:<5d} {departure * 1e3:<13.1f} {phase * 1e12:<9.0f} {ratio:<3d} {start * 1e9:.3f}")
+    name = max(worst, key=lambda key: worst[key][0])
+    print(f"hold_mv = {worst[name][0] * 1e3:.1f}")
+    print(f"worst hold on {name} at N {worst[name][4]}")
 
 
 def main(argv=None):
@@ -252,6 +307,7 @@ def main(argv=None):
     parser.add_argument("--corner", choices=CORNERS + tuple(vco.CROSSINGS), default="typical")
     parser.add_argument("--workers", type=int, choices=(1, 2), default=WORKERS)
     arguments = parser.parse_args(argv)
+    hold = os.environ.get("DIVIDER_HOLD") == "1"
 
     # Under the sign-off a miscount is the row's figure, and only a run that
     # does not finish stops the bench.
@@ -259,7 +315,7 @@ def main(argv=None):
         corner = spicerun.corner_from_environment()
         folder = spicerun.prepare(corner["dir"])
         write_describe(folder)
-        rows = check(corner, folder, workers=arguments.workers)
+        rows = check(corner, folder, workers=arguments.workers, hold=hold)
         report(rows, corner, folder)
         stopped = [row for row in rows if row["stopped"]]
         for row in stopped:
@@ -269,7 +325,7 @@ def main(argv=None):
     folder = spicerun.prepare(arguments.folder)
     corner = own_corner(arguments.corner, folder)
     write_describe(folder)
-    rows = check(corner, folder, workers=arguments.workers)
+    rows = check(corner, folder, workers=arguments.workers, hold=hold)
     return 1 if report(rows, corner, folder) else 0
 
 

@@ -4,7 +4,7 @@
 import numpy as np
 
 from measure import MeasureError
-from measure.waveform import rising_edges
+from measure.waveform import falling_edges, rising_edges
 
 
 def first_edge(t, clk, fb, release, threshold):
@@ -51,3 +51,43 @@ def misses(ratio, cycles, counts, periods):
     if wrong:
         found.append(f"division by {', '.join(str(count) for count in wrong)}")
     return found
+
+
+def hold_departure(t, clock, node, vdd, release, settle, guard=5e-12):
+    """Worst departure of a storage node from the rail it holds, over the
+    clock phases after release.
+
+    Each phase runs from one clock crossing of vdd / 2 to the next, either
+    way. Its window opens settle after the crossing, which lets the node
+    finish its own edge, and closes guard before the next one. The node holds
+    the rail on its side of vdd / 2 where the window opens, and its departure
+    is its furthest distance from that rail in the window, so a step shared
+    onto it just after the edge counts in full.
+    Returns (departure_v, phase_s, level, start_s) of the worst window.
+    """
+    t = np.asarray(t, dtype=float)
+    node = np.asarray(node, dtype=float)
+    if node.shape != t.shape:
+        raise MeasureError(f"time and node differ in shape ({t.shape} and {node.shape})")
+    if not np.all(np.isfinite(node)):
+        raise MeasureError("the node holds a value that is not finite")
+    edges = np.sort(np.concatenate([rising_edges(t, clock, vdd / 2), falling_edges(t, clock, vdd / 2)]))
+    edges = edges[edges > release]
+    if edges.size < 2:
+        raise MeasureError(f"{edges.size} clock edges after release, two are needed")
+
+    worst = None
+    for start, stop in zip(edges[:-1], edges[1:]):
+        window = (t >= start + settle) & (t <= stop - guard)
+        if not np.any(window):
+            continue
+        held = node[window]
+        if held[0] < vdd / 2:
+            level, departure = 0, max(float(np.max(held)), 0.0)
+        else:
+            level, departure = 1, max(float(vdd - np.min(held)), 0.0)
+        if worst is None or departure > worst[0]:
+            worst = (departure, float(stop - start), level, float(start))
+    if worst is None:
+        raise MeasureError(f"no clock phase after release is longer than {settle * 1e12:.0f} ps")
+    return worst

@@ -12,15 +12,19 @@
 * ---------------------------------------------------------------------------
 * out flop, next = not(out or (q2 and modin and p))
 * ---------------------------------------------------------------------------
+* a floats low while in is high once out has fallen, and q2 rises at that
+* same edge. q2 therefore sits at vss, where it empties the stack's inner
+* nodes, and the fixed ratio bit next to a, so no inner node shares its
+* charge onto a while it floats.
 Nap1  a     in     xa    vdd  pmos_lvt l=20n nfin=1
 Nap2  ya    out    vdd   vdd  pmos_lvt l=20n nfin=1
 Nap3  xa    q2     ya    vdd  pmos_lvt l=20n nfin=1
 Nap4  xa    modin  ya    vdd  pmos_lvt l=20n nfin=1
 Nap5  xa    p      ya    vdd  pmos_lvt l=20n nfin=1
 Nan1  a     out    vss   vss  nmos_lvt l=20n nfin=1
-Nan2  a     q2     za    vss  nmos_lvt l=20n nfin=1
+Nan2  a     p      za    vss  nmos_lvt l=20n nfin=1   $ fixed ratio bit next to a
 Nan3  za    modin  wa    vss  nmos_lvt l=20n nfin=1
-Nan4  wa    p      vss   vss  nmos_lvt l=20n nfin=1
+Nan4  wa    q2     vss   vss  nmos_lvt l=20n nfin=1   $ empties the stack each time q2 rises
 Nbp   b     in     vdd   vdd  pmos_lvt l=20n nfin=2
 Nbn1  b     a      xb    vss  nmos_lvt l=20n nfin=2
 Nbn2  xb    in     vss   vss  nmos_lvt l=20n nfin=2
@@ -69,9 +73,20 @@ Nrqp  q2b   rstb   q2binit vdd pmos_lvt l=20n nfin=1
 Nrqn  q2b   rst    q2binit vss nmos_lvt l=20n nfin=1
 Nrm   modout rst   vss   vss  nmos_lvt l=20n nfin=1
 
+* keepers
+* out and q2b float through the whole low phase of in, up to 2.9 ns in the
+* last cell, where the leakage of the off pull-up would lift a low level by
+* about 0.2 V at fast and 125 C. Each keeper sits beside the clocked nmos of its
+* stage and shares the lower device, so like that nmos it conducts only
+* while the second-stage node is high.
+Nobp  ob    out    vdd   vdd  pmos_lvt l=20n nfin=1
+Nobn  ob    out    vss   vss  nmos_lvt l=20n nfin=1
+Nko   out   ob     xc    vss  nmos_lvt l=20n nfin=1
+Nkq   q2b   q2     xf    vss  nmos_lvt l=20n nfin=1
+
 * hold capacitors
 * Each first-stage node floats while in is high, and the rising clock couples
-* into it through the clocked pmos. 1 fF keeps the step under 50 mV.
+* into it through the clocked pmos.
 Cha  a   vss {1f*cscale}
 Chd  d   vss {1f*cscale}
 Chg  g   vss {1f*cscale}
@@ -99,4 +114,5 @@ Cw19 g   vss {cwire}
 Cw20 h   vss {cwire}
 Cw21 xh  vss {cwire}
 Cw22 xk  vss {cwire}
+Cw23 ob  vss {cwire}
 .ends div23

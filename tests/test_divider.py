@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import divider as bench, spicerun                    # noqa: E402
 from measure import MeasureError                                  # noqa: E402
-from measure.divider import divisions, first_edge, misses         # noqa: E402
+from measure.divider import divisions, first_edge, hold_departure, misses   # noqa: E402
 
 CASES   = Path(__file__).resolve().parent / "cases"
 VDD     = 0.7
@@ -154,8 +154,8 @@ def test_run_record_known_answer(tmp_path):
     rows = [" time v(clk) v(fb) v(div_rst)"]
     rows += [f" {a:.9e} {b:.6e} {c:.6e} {d:.6e}" for a, b, c, d in zip(t, clk, fb, rst)]
     (tmp_path / "divider.dat").write_text("\n".join(rows) + "\n")
-    cycles, delay, counts = bench.read_run(tmp_path, VDD / 2, 2)
-    assert (cycles, counts) == (13, [13, 13])
+    cycles, delay, counts, holds = bench.read_run(tmp_path, VDD / 2, 2)
+    assert (cycles, counts, holds) == (13, [13, 13], {})
     assert delay == pytest.approx(DELAY, abs=0.5e-12)
 
 
@@ -201,3 +201,99 @@ def test_clock_source_follows_the_setting():
         (line,) = [line for line in text.splitlines() if line.startswith("vclk ")]
         assert line.endswith(f" {period})")
         assert "tran 5.0000e-13 " in text and text.count(" 2.5000e-12 uic") == 1
+
+
+# ---------------------------------------------------------------------------
+# Hold of the storage nodes
+# ---------------------------------------------------------------------------
+HOLD_PERIOD = 1e-9
+SETTLE      = 60e-12
+
+
+def held(lifts, sag=0.0, cycles=6):
+    """A clock of HOLD_PERIOD from t = 0, and a node that sits at 0 V through
+    each high phase, rising linearly by lifts[k] in the k-th, and at VDD less
+    a linear sag through each low phase. It swaps level within 20 ps of each
+    clock edge."""
+    t = np.linspace(0, cycles * HOLD_PERIOD, cycles * 2000 + 1)
+    phase = (t % HOLD_PERIOD) / HOLD_PERIOD
+    clock = np.where(phase < 0.5, VDD, 0.0)
+    node = np.empty_like(t)
+    for index, time in enumerate(t):
+        cycle, within = int(time // HOLD_PERIOD), phase[index]
+        if within < 0.5:
+            lift = lifts[cycle] if cycle < len(lifts) else 0.0
+            node[index] = lift * within / 0.5
+        else:
+            node[index] = VDD - sag * (within - 0.5) / 0.5
+        since = (within if within < 0.5 else within - 0.5) * HOLD_PERIOD
+        if since < 20e-12:
+            settled = node[index]
+            node[index] = (VDD - settled) * (1 - since / 20e-12) + settled * since / 20e-12 \
+                if within < 0.5 else settled * since / 20e-12
+    return t, clock, node
+
+
+def test_hold_known_answer():
+    t, clock, node = held([0.0, 0.05, 0.12, 0.03, 0.0, 0.0])
+    departure, phase, level, start = hold_departure(t, clock, node, VDD, 0.1e-9, SETTLE)
+    assert departure == pytest.approx(0.12 * (1 - 5e-12 / 0.5e-9), abs=2e-3)
+    assert phase == pytest.approx(0.5e-9, abs=2e-12)
+    assert level == 0
+    # the rising edge that opens the worst high phase, not the falling one
+    assert start == pytest.approx(2 * HOLD_PERIOD, abs=2e-12)
+
+
+def test_hold_worst_in_both_orders():
+    for lifts, cycle in (([0.0, 0.09, 0.02, 0.0, 0.0, 0.0], 1), ([0.0, 0.02, 0.0, 0.0, 0.09, 0.0], 4)):
+        departure, _, level, start = hold_departure(*held(lifts), VDD, 0.1e-9, SETTLE)
+        assert departure == pytest.approx(0.09, abs=3e-3)
+        assert start == pytest.approx(cycle * HOLD_PERIOD, abs=2e-12)
+
+
+def test_hold_high_level():
+    t, clock, node = held([0.0] * 6, sag=0.08)
+    departure, phase, level, start = hold_departure(t, clock, node, VDD, 0.1e-9, SETTLE)
+    assert level == 1
+    assert departure == pytest.approx(0.08, abs=3e-3)
+    assert start % HOLD_PERIOD == pytest.approx(0.5 * HOLD_PERIOD, abs=2e-12)
+
+
+def test_hold_counts_a_step_that_stays():
+    # The node's own 20 ps edge is no departure, but a step shared onto it
+    # 30 ps after the edge stays through the phase and counts.
+    t, clock, node = held([0.0] * 6)
+    assert hold_departure(t, clock, node, VDD, 0.1e-9, SETTLE)[0] < 1e-3
+    shared = node + np.where((t > 3.03e-9) & (t < 3.5e-9), 0.15, 0.0)
+    departure, _, level, start = hold_departure(t, clock, shared, VDD, 0.1e-9, SETTLE)
+    assert (level, departure) == (0, pytest.approx(0.15, abs=1e-3))
+    assert start == pytest.approx(3 * HOLD_PERIOD, abs=2e-12)
+
+
+def test_hold_needs_clock_phases_and_a_whole_node():
+    t, clock, node = held([0.0] * 6)
+    with pytest.raises(MeasureError, match="clock edges after release"):
+        hold_departure(t, np.zeros_like(t), node, VDD, 0.1e-9, SETTLE)
+    with pytest.raises(MeasureError, match="longer than 600 ps"):
+        hold_departure(t, clock, node, VDD, 0.1e-9, 600e-12)
+    with pytest.raises(MeasureError, match="differ in shape"):
+        hold_departure(t, clock, node[:-3], VDD, 0.1e-9, SETTLE)
+    garbled = node.copy()
+    garbled[700] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        hold_departure(t, clock, garbled, VDD, 0.1e-9, SETTLE)
+
+
+def test_hold_run_saves_every_storage_node_with_its_clock():
+    nodes = bench.hold_nodes()
+    assert len(nodes) == 4 * 9 + 4 + 3
+    assert nodes["xc2.b"] == ("v(xdiv.xc2.b)", "v(xdiv.ck2)")
+    assert nodes["en0"] == ("v(xdiv.en0)", "v(clk)")
+    assert nodes["en3"] == ("v(xdiv.en3)", "v(xdiv.o2)")
+    corner = {"header": "h.spice", "netlist": "c.spice", "vdd": 0.7}
+    saved = [line for line in bench.deck(corner, 16, 4e9, "high", 3, hold=True).splitlines()
+             if line.startswith("save ")][0].split()[1:]
+    assert len(saved) == len(set(saved))
+    assert {vector for pair in nodes.values() for vector in pair} | {"v(clk)", "v(fb)", "v(div_rst)"} == set(saved)
+    plain = [line for line in bench.deck(corner, 16, 4e9, "high", 3).splitlines() if line.startswith("save ")]
+    assert plain == ["save " + bench.SAVED]
