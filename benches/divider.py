@@ -52,7 +52,7 @@ PFD          = ROOT / "spice/pfd.sp"
 SAVED        = "v(clk) v(fb) v(div_rst)"
 
 # Storage nodes and the clock whose phases each one holds through, for the
-# hold run (DIVIDER_HOLD=1). The window of a phase opens HOLD_SETTLE after
+# hold run (DIVIDER_HOLD=1 in the environment). The window of a phase opens HOLD_SETTLE after
 # its edge, once the node has made its own edge at fast and 125 C.
 CELL_NODES   = ("a", "b", "d", "e", "q2b", "g", "h")
 CELL_CLOCKS  = ("clk0", "ck1", "ck2", "ck3")
@@ -98,9 +98,10 @@ def ratio_bits(ratio):
     return [(ratio >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
-def settings(ratios=RATIOS):
-    """(ratio, clk frequency, release phase) of each run, clk at N f_ref."""
-    return [(ratio, ratio * F_REF, "high" if ratio % 2 == 0 else "low") for ratio in ratios]
+def settings(ratios=RATIOS, clock=None):
+    """(ratio, clk frequency, release phase) of each run, clk at N f_ref or
+    at the one clock given."""
+    return [(ratio, clock or ratio * F_REF, "high" if ratio % 2 == 0 else "low") for ratio in ratios]
 
 
 def fb_load(path=PFD):
@@ -235,16 +236,16 @@ def summary(error):
     return (telling or lines or ["no message"])[0]
 
 
-def check(corner, folder, ratios=RATIOS, periods=PERIODS, workers=WORKERS, hold=False):
+def check(corner, folder, ratios=RATIOS, periods=PERIODS, workers=WORKERS, hold=False, clock=None):
     """Every setting's run, two at a time; returns rows in ratio order."""
     folder = Path(folder)
     context = multiprocessing.get_context("fork")
     with concurrent.futures.ProcessPoolExecutor(max_workers=spicerun.workers(workers), mp_context=context) as pool:
         futures = {ratio: pool.submit(run_setting, corner, folder / f"n{ratio}", ratio, frequency,
                                       phase, periods, hold)
-                   for ratio, frequency, phase in settings(ratios)}
+                   for ratio, frequency, phase in settings(ratios, clock)}
         rows = []
-        for ratio, frequency, phase in settings(ratios):
+        for ratio, frequency, phase in settings(ratios, clock):
             stopped = False
             try:
                 cycles, delay, counts, holds, seconds = futures[ratio].result()
@@ -263,8 +264,10 @@ def check(corner, folder, ratios=RATIOS, periods=PERIODS, workers=WORKERS, hold=
 # Check
 # ---------------------------------------------------------------------------
 def report(rows, corner, folder):
+    rates = {row["frequency"] for row in rows}
+    clock = f"{rates.pop() / 1e9:g} GHz" if len(rates) == 1 else f"N x {F_REF / 1e6:.0f} MHz"
     print(f"divider check at {corner['corner']} ({corner['vdd']:g} V, {corner['temp']:g} C), "
-          f"clk at N x {F_REF / 1e6:.0f} MHz, run {folder}")
+          f"clk at {clock}, run {folder}")
     print("  N   clk GHz  clk at release  first edge  delay ps  division     cpu s")
     for row in rows:
         cycles = "-" if row["cycles"] is None else str(row["cycles"])
@@ -306,8 +309,12 @@ def main(argv=None):
                              "comes from the sign-off's environment")
     parser.add_argument("--corner", choices=CORNERS + tuple(vco.CROSSINGS), default="typical")
     parser.add_argument("--workers", type=int, choices=(1, 2), default=WORKERS)
+    parser.add_argument("--clock", type=float, metavar="GHZ", default=os.environ.get("DIVIDER_CLOCK_GHZ"),
+                        help="clock every N at this rate in place of N x 250 MHz "
+                             "(DIVIDER_CLOCK_GHZ under the sign-off)")
     arguments = parser.parse_args(argv)
     hold = os.environ.get("DIVIDER_HOLD") == "1"
+    clock = arguments.clock * 1e9 if arguments.clock else None
 
     # Under the sign-off a miscount is the row's figure, and only a run that
     # does not finish stops the bench.
@@ -315,7 +322,7 @@ def main(argv=None):
         corner = spicerun.corner_from_environment()
         folder = spicerun.prepare(corner["dir"])
         write_describe(folder)
-        rows = check(corner, folder, workers=arguments.workers, hold=hold)
+        rows = check(corner, folder, workers=arguments.workers, hold=hold, clock=clock)
         report(rows, corner, folder)
         stopped = [row for row in rows if row["stopped"]]
         for row in stopped:
@@ -325,7 +332,7 @@ def main(argv=None):
     folder = spicerun.prepare(arguments.folder)
     corner = own_corner(arguments.corner, folder)
     write_describe(folder)
-    rows = check(corner, folder, workers=arguments.workers, hold=hold)
+    rows = check(corner, folder, workers=arguments.workers, hold=hold, clock=clock)
     return 1 if report(rows, corner, folder) else 0
 
 

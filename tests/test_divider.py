@@ -194,6 +194,13 @@ def test_each_setting_runs_at_its_own_rate():
     assert found[-1] == (24, pytest.approx(6e9), "high")
 
 
+def test_one_clock_for_every_setting():
+    found = bench.settings(clock=9.5e9)
+    assert [ratio for ratio, _, _ in found] == list(range(12, 25))
+    assert {frequency for _, frequency, _ in found} == {9.5e9}
+    assert found[0][2] == "high" and found[1][2] == "low"
+
+
 def test_clock_source_follows_the_setting():
     corner = {"header": "h.spice", "netlist": "c.spice", "vdd": 0.7}
     for ratio, period in ((12, "3.33333e-10"), (24, "1.66667e-10")):
