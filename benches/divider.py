@@ -51,26 +51,32 @@ BLOCKS       = ("div23",)
 PFD          = ROOT / "spice/pfd.sp"
 SAVED        = "v(clk) v(fb) v(div_rst)"
 
-# Storage nodes and the clock whose phases each one holds through, for the
-# hold run (DIVIDER_HOLD=1 in the environment). The window of a phase opens HOLD_SETTLE after
-# its edge, once the node has made its own edge at fast and 125 C.
-CELL_NODES   = ("a", "b", "d", "e", "q2b", "g", "h")
+# Storage nodes with the clock, phase and levels through which each one
+# floats, for the hold run (DIVIDER_HOLD=1 in the environment). A first-stage
+# node floats high too while its clock is high, but falls on purpose once
+# the flop's output has risen, so only its low level is held. The window of
+# a phase opens HOLD_SETTLE after its edge.
+CELL_NODES   = {"a": ("high", (0,)), "d": ("high", (0,)), "g": ("high", (0,)),
+                "b": ("high", (0, 1)), "e": ("high", (0, 1)), "h": ("high", (0, 1)),
+                "q2b": ("low", (0, 1))}
 CELL_CLOCKS  = ("clk0", "ck1", "ck2", "ck3")
 HOLD_SETTLE  = 60e-12
 
 
 def hold_nodes():
-    """{storage node: (its vector, its clock's vector)} of the divider."""
+    """{storage node: (vector, clock vector, phase, levels)} of the divider."""
     nodes = {}
     for cell, clock in enumerate(CELL_CLOCKS):
-        for name in CELL_NODES:
-            nodes[f"xc{cell}.{name}"] = (f"v(xdiv.xc{cell}.{name})", f"v(xdiv.{clock})")
-        nodes[f"o{cell}"] = (f"v(xdiv.o{cell})", f"v(xdiv.{clock})")
-        nodes[f"m{cell}"] = (f"v(xdiv.m{cell})", f"v(xdiv.{clock})")
+        clock = f"v(xdiv.{clock})"
+        for name, (phase, levels) in CELL_NODES.items():
+            nodes[f"xc{cell}.{name}"] = (f"v(xdiv.xc{cell}.{name})", clock, phase, levels)
+        nodes[f"o{cell}"] = (f"v(xdiv.o{cell})", clock, "low", (0, 1))
+        nodes[f"m{cell}"] = (f"v(xdiv.m{cell})", clock, "low", (0, 1))
     for gate, clock in enumerate(("v(clk)", "v(xdiv.o0)", "v(xdiv.o1)", "v(xdiv.o2)")):
-        nodes[f"en{gate}"] = (f"v(xdiv.en{gate})", clock)
-    for name in ("r", "s", "fbb"):
-        nodes[name] = (f"v(xdiv.{name})", "v(xdiv.clk0)")
+        nodes[f"en{gate}"] = (f"v(xdiv.en{gate})", clock, "high", (1,))
+    nodes["r"] = ("v(xdiv.r)", "v(xdiv.clk0)", "high", (0,))
+    nodes["s"] = ("v(xdiv.s)", "v(xdiv.clk0)", "high", (0, 1))
+    nodes["fbb"] = ("v(xdiv.fbb)", "v(xdiv.clk0)", "low", (0, 1))
     return nodes
 
 
@@ -78,7 +84,7 @@ def saved_vectors(hold):
     if not hold:
         return SAVED
     extra = []
-    for vector, clock in hold_nodes().values():
+    for vector, clock, _, _ in hold_nodes().values():
         extra += [name for name in (vector, clock) if name not in extra and name not in SAVED.split()]
     return " ".join([SAVED] + extra)
 
@@ -206,9 +212,9 @@ def read_run(folder, threshold, periods, hold=False):
     counts = measure.divisions(t, table["v(clk)"], table["v(fb)"], releases[0], threshold) if periods else []
     holds = {}
     if hold:
-        for name, (vector, clock) in hold_nodes().items():
+        for name, (vector, clock, phase, levels) in hold_nodes().items():
             holds[name] = measure.hold_departure(t, table[clock], table[vector], 2 * threshold,
-                                                 releases[0], HOLD_SETTLE)
+                                                 releases[0], HOLD_SETTLE, phase, levels)
     return cycles, delay, counts, holds
 
 
@@ -294,9 +300,9 @@ def report_holds(rows):
                 worst[name] = (*found, row["ratio"])
     if not worst:
         return
-    print("  node      held  departure mV  phase ps  N   phase start ns")
+    print("  node      level  departure mV  phase ps  N   phase start ns")
     for name, (departure, phase, level, start, ratio) in sorted(worst.items(), key=lambda item: -item[1][0]):
-        print(f"  {name:<9s} {level:<5d} {departure * 1e3:<13.1f} {phase * 1e12:<9.0f} {ratio:<3d} {start * 1e9:.3f}")
+        print(f"  {name:<9s} {level:<6d} {departure * 1e3:<13.1f} {phase * 1e12:<9.0f} {ratio:<3d} {start * 1e9:.3f}")
     name = max(worst, key=lambda key: worst[key][0])
     print(f"hold_mv = {worst[name][0] * 1e3:.1f}")
     print(f"worst hold on {name} at N {worst[name][4]}")

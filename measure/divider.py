@@ -53,31 +53,38 @@ def misses(ratio, cycles, counts, periods):
     return found
 
 
-def hold_departure(t, clock, node, vdd, release, settle, guard=5e-12):
+def hold_departure(t, clock, node, vdd, release, settle, phase=None, levels=(0, 1), guard=5e-12):
     """Worst departure of a storage node from the rail it holds, over the
-    clock phases after release.
+    clock phases after release in which it floats.
 
-    Each phase runs from one clock crossing of vdd / 2 to the next, either
-    way. Its window opens settle after the crossing, which lets the node
-    finish its own edge, and closes guard before the next one. The node holds
-    the rail on its side of vdd / 2 where the window opens, and its departure
-    is its furthest distance from that rail in the window, so a step shared
-    onto it just after the edge counts in full.
+    Each phase runs from one clock crossing of vdd / 2 to the next, and phase
+    ("high" or "low") keeps only the phases that the clock spends there. Its
+    window opens settle after the crossing, which lets the node finish its
+    own edge, and closes guard before the next one. The node holds the rail
+    on its side of vdd / 2 where the window opens, and only the levels given
+    are judged. Its departure is its furthest distance from that rail in the
+    window, so a step shared onto it just after the edge counts in full.
     Returns (departure_v, phase_s, level, start_s) of the worst window.
     """
+    if phase not in (None, "high", "low"):
+        raise MeasureError(f"no clock phase {phase!r}")
     t = np.asarray(t, dtype=float)
     node = np.asarray(node, dtype=float)
     if node.shape != t.shape:
         raise MeasureError(f"time and node differ in shape ({t.shape} and {node.shape})")
     if not np.all(np.isfinite(node)):
         raise MeasureError("the node holds a value that is not finite")
-    edges = np.sort(np.concatenate([rising_edges(t, clock, vdd / 2), falling_edges(t, clock, vdd / 2)]))
+    rising = rising_edges(t, clock, vdd / 2)
+    edges = np.sort(np.concatenate([rising, falling_edges(t, clock, vdd / 2)]))
     edges = edges[edges > release]
     if edges.size < 2:
         raise MeasureError(f"{edges.size} clock edges after release, two are needed")
 
     worst = None
     for start, stop in zip(edges[:-1], edges[1:]):
+        high = bool(np.any(rising == start))
+        if phase is not None and high != (phase == "high"):
+            continue
         window = (t >= start + settle) & (t <= stop - guard)
         if not np.any(window):
             continue
@@ -86,8 +93,11 @@ def hold_departure(t, clock, node, vdd, release, settle, guard=5e-12):
             level, departure = 0, max(float(np.max(held)), 0.0)
         else:
             level, departure = 1, max(float(vdd - np.min(held)), 0.0)
+        if level not in levels:
+            continue
         if worst is None or departure > worst[0]:
             worst = (departure, float(stop - start), level, float(start))
     if worst is None:
-        raise MeasureError(f"no clock phase after release is longer than {settle * 1e12:.0f} ps")
+        raise MeasureError(f"the node never held level {' or '.join(str(level) for level in levels)} "
+                           f"in a {phase or 'clock'} phase longer than {settle * 1e12:.0f} ps")
     return worst

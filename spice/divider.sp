@@ -24,12 +24,17 @@ Xrstb  vss vdd rst rstb INVx1_ASAP7_75t_L
 * passes a runt clock, so the enables carry no hold capacitor and their
 * 2-fin stacks set them within about 15 ps at slow. The longest float, about 1.3 ns
 * on en3 at N = 12, is short against the leakage of the 1-fin nmos.
+*
+* The kit NAND couples its falling output into en0 at every rising edge of
+* in, by about a third of vdd. A keeper gated by clkb restores en0 while the
+* gate passes in. It is off whenever en0 is low, so it never sets the enable.
 
 * input clock
 Ne0p1  ye0   rst   vdd   vdd  pmos_lvt l=20n nfin=2   $ quick set of the enable
 Ne0p2  en0   in    ye0   vdd  pmos_lvt l=20n nfin=2
 Ne0n   en0   rst   vss   vss  nmos_lvt l=20n nfin=1
 Xgate  vss vdd in en0 clkb NAND2xp5_ASAP7_75t_L
+Ne0k   en0   clkb  vdd   vdd  pmos_lvt l=80n nfin=1   $ weak, rst clears en0 through it
 Nckp   clk0  clkb  vdd   vdd  pmos_lvt l=20n nfin=6   $ cell 0 and the retiming flop
 Nckn   clk0  clkb  vss   vss  nmos_lvt l=20n nfin=6
 

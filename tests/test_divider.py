@@ -283,6 +283,10 @@ def test_hold_needs_clock_phases_and_a_whole_node():
         hold_departure(t, np.zeros_like(t), node, VDD, 0.1e-9, SETTLE)
     with pytest.raises(MeasureError, match="longer than 600 ps"):
         hold_departure(t, clock, node, VDD, 0.1e-9, 600e-12)
+    with pytest.raises(MeasureError, match="never held level 1 in a high phase"):
+        hold_departure(t, clock, node, VDD, 0.1e-9, SETTLE, phase="high", levels=(1,))
+    with pytest.raises(MeasureError, match="no clock phase"):
+        hold_departure(t, clock, node, VDD, 0.1e-9, SETTLE, phase="rising")
     with pytest.raises(MeasureError, match="differ in shape"):
         hold_departure(t, clock, node[:-3], VDD, 0.1e-9, SETTLE)
     garbled = node.copy()
@@ -294,13 +298,29 @@ def test_hold_needs_clock_phases_and_a_whole_node():
 def test_hold_run_saves_every_storage_node_with_its_clock():
     nodes = bench.hold_nodes()
     assert len(nodes) == 4 * 9 + 4 + 3
-    assert nodes["xc2.b"] == ("v(xdiv.xc2.b)", "v(xdiv.ck2)")
-    assert nodes["en0"] == ("v(xdiv.en0)", "v(clk)")
-    assert nodes["en3"] == ("v(xdiv.en3)", "v(xdiv.o2)")
+    assert nodes["xc2.b"] == ("v(xdiv.xc2.b)", "v(xdiv.ck2)", "high", (0, 1))
+    assert nodes["xc3.a"] == ("v(xdiv.xc3.a)", "v(xdiv.ck3)", "high", (0,))
+    assert nodes["o1"] == ("v(xdiv.o1)", "v(xdiv.ck1)", "low", (0, 1))
+    assert nodes["en0"] == ("v(xdiv.en0)", "v(clk)", "high", (1,))
+    assert nodes["en3"] == ("v(xdiv.en3)", "v(xdiv.o2)", "high", (1,))
     corner = {"header": "h.spice", "netlist": "c.spice", "vdd": 0.7}
     saved = [line for line in bench.deck(corner, 16, 4e9, "high", 3, hold=True).splitlines()
              if line.startswith("save ")][0].split()[1:]
     assert len(saved) == len(set(saved))
-    assert {vector for pair in nodes.values() for vector in pair} | {"v(clk)", "v(fb)", "v(div_rst)"} == set(saved)
+    assert {vector for entry in nodes.values() for vector in entry[:2]} | {"v(clk)", "v(fb)", "v(div_rst)"} == set(saved)
     plain = [line for line in bench.deck(corner, 16, 4e9, "high", 3).splitlines() if line.startswith("save ")]
     assert plain == ["save " + bench.SAVED]
+
+
+def test_hold_judges_only_the_floating_phase_and_level():
+    # A high-phase lift of 50 mV and a low-phase sag of 90 mV: each phase
+    # alone gives its own, and a level filter drops the other.
+    t, clock, node = held([0.0, 0.05, 0.0, 0.0, 0.0, 0.0], sag=0.09)
+    assert hold_departure(t, clock, node, VDD, 0.1e-9, SETTLE)[2] == 1
+    departure, _, level, start = hold_departure(t, clock, node, VDD, 0.1e-9, SETTLE, phase="high")
+    assert (level, departure) == (0, pytest.approx(0.05, abs=2e-3))
+    assert start == pytest.approx(HOLD_PERIOD, abs=2e-12)
+    departure, _, level, start = hold_departure(t, clock, node, VDD, 0.1e-9, SETTLE, phase="low")
+    assert (level, departure) == (1, pytest.approx(0.09, abs=3e-3))
+    assert start % HOLD_PERIOD == pytest.approx(0.5 * HOLD_PERIOD, abs=2e-12)
+    assert hold_departure(t, clock, node, VDD, 0.1e-9, SETTLE, levels=(0,))[0] == pytest.approx(0.05, abs=2e-3)
