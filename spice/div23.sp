@@ -76,17 +76,22 @@ Nrm   modout rst   vss   vss  nmos_lvt l=20n nfin=1
 * keepers
 * out and q2b float through the whole low phase of in, up to 2.9 ns in the
 * last cell, where the leakage of the off pull-up would lift a low level by
-* about 0.2 V at fast and 125 C. Each keeper sits beside the clocked nmos of its
-* stage and shares the lower device, so like that nmos it conducts only
-* while the second-stage node is high.
+* about 0.2 V at fast and 125 C. Each keeper sits beside the clocked nmos of
+* its stage and shares the lower device, so like that nmos it conducts only
+* while the second-stage node is high. rstb opens each keeper in reset, so
+* that it never holds a node against the reset pass gate, which it can
+* outpull at slow and -40 C.
 Nobp  ob    out    vdd   vdd  pmos_lvt l=20n nfin=1
 Nobn  ob    out    vss   vss  nmos_lvt l=20n nfin=1
-Nko   out   ob     xc    vss  nmos_lvt l=20n nfin=1
-Nkq   q2b   q2     xf    vss  nmos_lvt l=20n nfin=1
+Nko1  out   ob     yo    vss  nmos_lvt l=20n nfin=1
+Nko2  yo    rstb   xc    vss  nmos_lvt l=20n nfin=1
+Nkq1  q2b   q2     yq    vss  nmos_lvt l=20n nfin=1
+Nkq2  yq    rstb   xf    vss  nmos_lvt l=20n nfin=1
 
 * hold capacitors
 * Each first-stage node floats while in is high, and the rising clock couples
-* into it through the clocked pmos.
+* into it through the clocked pmos. With 1 fF a low node stays within about
+* 10 mV of vss through the high phase at fast and 125 C.
 Cha  a   vss {1f*cscale}
 Chd  d   vss {1f*cscale}
 Chg  g   vss {1f*cscale}
@@ -115,4 +120,6 @@ Cw20 h   vss {cwire}
 Cw21 xh  vss {cwire}
 Cw22 xk  vss {cwire}
 Cw23 ob  vss {cwire}
+Cw24 yo  vss {cwire}
+Cw25 yq  vss {cwire}
 .ends div23
