@@ -78,15 +78,13 @@ Nrm   modout rst   vss   vss  nmos_lvt l=20n nfin=1
 * last cell, where the leakage of the off pull-up would lift a low level by
 * about 0.2 V at fast and 125 C. Each keeper sits beside the clocked nmos of
 * its stage and shares the lower device, so like that nmos it conducts only
-* while the second-stage node is high. rstb opens each keeper in reset, so
-* that it never holds a node against the reset pass gate, which it can
-* outpull at slow and -40 C.
+* while the second-stage node is high. In reset it stands against the reset
+* pass gate, which must set the node high, so each keeper is a long device
+* that the pass gate outpulls at slow and -40 C.
 Nobp  ob    out    vdd   vdd  pmos_lvt l=20n nfin=1
 Nobn  ob    out    vss   vss  nmos_lvt l=20n nfin=1
-Nko1  out   ob     yo    vss  nmos_lvt l=20n nfin=1
-Nko2  yo    rstb   xc    vss  nmos_lvt l=20n nfin=1
-Nkq1  q2b   q2     yq    vss  nmos_lvt l=20n nfin=1
-Nkq2  yq    rstb   xf    vss  nmos_lvt l=20n nfin=1
+Nko   out   ob     xc    vss  nmos_lvt l=80n nfin=1
+Nkq   q2b   q2     xf    vss  nmos_lvt l=80n nfin=1
 
 * hold capacitors
 * Each first-stage node floats while in is high, and the rising clock couples
@@ -120,6 +118,4 @@ Cw20 h   vss {cwire}
 Cw21 xh  vss {cwire}
 Cw22 xk  vss {cwire}
 Cw23 ob  vss {cwire}
-Cw24 yo  vss {cwire}
-Cw25 yq  vss {cwire}
 .ends div23
