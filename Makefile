@@ -7,7 +7,7 @@ RTL     := $(sort $(wildcard rtl/*.sv))
 BUILD   := build
 CORNER  ?= typical
 
-.PHONY: all setup build registers test unit_tests logic_tests divider_check preset_check bringup logic drift loop loop_settings loop_negative_step overlap_seeds preset_settings signoff clean wire_load crossings flow
+.PHONY: all setup build registers test unit_tests logic_tests divider_check divider_hold preset_check bringup logic drift loop loop_settings loop_negative_step overlap_seeds preset_settings signoff clean wire_load crossings flow
 
 all: build test
 
@@ -97,6 +97,14 @@ drift:
 # band plan over 32 threshold seeds at typical and slow, 4 seeds at a time
 overlap_seeds:
 	python3 benches/overlap_seeds.py --out $(BUILD)/overlap_seeds
+
+# every storage node of the divider through the phases where it floats, fast
+# devices at 125 C at both ends of the supply
+divider_hold:
+	DIVIDER_HOLD=1 signoff sim $(CONFIG) divider --corner fast --at temp=125 --at vdd=0.665 \
+	  --out $(BUILD)/divider-hold-0.665
+	DIVIDER_HOLD=1 signoff sim $(CONFIG) divider --corner fast --at temp=125 --at vdd=0.735 \
+	  --out $(BUILD)/divider-hold-0.735
 
 # preset release at the ends of the lower settings
 preset_settings:

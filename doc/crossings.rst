@@ -50,9 +50,9 @@ Bench    Blocks                              Checks
 =======  ==================================  ======================================
 vco      bias, band_dac, ring, out_buffer    range_low, range_high, start of the
                                              ring, clk swing
-divider  div23, divider                      first fb edge and one division,
-                                             N = 12 to 24, each from
-                                             N x 250 MHz
+divider  div23, divider                      first fb edge and three
+                                             divisions, N = 12 to 24, each
+                                             from N x 250 MHz
 model    pump, PFD, window_comp, loop        bandwidth_low, bandwidth_high,
          dynamics                            phase_margin, relock, cold_start
 preset   loop_filter preset, PFD release,    first pump pulse under 300 ps, first
@@ -121,28 +121,30 @@ band 0 at VL comes to 2.85 GHz at fast_hot, 5 % under the range_low bound of
 ==========
 
 The divider check runs the transistor divider once for each N from 12 to
-24, two runs at a time. Each N is clocked at N x 250 MHz, as in a locked
-loop, at fast_hot. The other three crossings were run with every N clocked
-at 6 GHz, before the check moved to each N's own rate. The table below gives
-the delay from the clk edge that completes a division to the fb edge, and
-the ngspice CPU time of the 13 runs.
+24, each clocked at N x 250 MHz as in a locked loop, and counts the first
+fb edge and the three output periods after it. The table below gives the
+runs at the four crossings, and at fast devices at 125 C with the high
+supply, from a clean clone of tree d0a931d (schematic, one ngspice process
+at a time beside other runs). The delay runs from the clk edge that
+completes a division to the fb edge.
 
-=============  =============  ========  ==========  =======  ==============
-Crossing       clk            Settings  Delay (ps)  CPU (s)  Tree
-                              passed
-=============  =============  ========  ==========  =======  ==============
-slow_cold      6 GHz          13 of 13  29.6-29.8   356.0    89e9bb8
-fast_hot       N x 250 MHz    13 of 13  24.6-24.9   341.9    9ba1606
-slow_passives  6 GHz          13 of 13  32.0-32.3   343.2    47c60bc-dirty
-fast_passives  6 GHz          13 of 13  20.5-20.7   414.6    06cd5d4-dirty
-=============  =============  ========  ==========  =======  ==============
+=====================  ========  ==========  =======  =======================
+Crossing               Settings  Delay (ps)  CPU (s)  Run
+                       passed
+=====================  ========  ==========  =======  =======================
+slow_cold              13 of 13  30.3-30.7   339.8    divider check
+fast_hot               13 of 13  25.5-25.9   338.2    divider check
+slow_passives          13 of 13  32.9-33.4   340.1    divider check
+fast_passives          13 of 13  21.0-21.3   337.6    divider check
+fast, 0.735 V, 125 C   13 of 13  23.2-23.5   328.7    sign-off divider bench
+=====================  ========  ==========  =======  =======================
 
 Every setting gives its first fb edge on the Nth clk edge after the release
-and divides by N at every crossing. At fast_hot, where leakage is highest,
-the TSPC nodes of N = 12 float for the 167 ps half period of 3 GHz, and the
-first edge and division hold at every N. The earlier run at 6 GHz
-(tree 47c60bc, 366.3 CPU s) gave the same delays. The first edge of each N
-is listed in the divider check record, section 3.
+and divides by N in each of the three periods. Before the 2/3 cell was
+mended, the same count at fast devices and 125 C missed 8 settings at
+0.665 V and 10 at 0.735 V (tree cf5a861, design notes, section 2.10),
+while the first edge and one period had passed at fast_hot. The first edge
+of each N is listed in the divider check record, section 3.
 
 5. Loop model
 =============
@@ -157,16 +159,18 @@ Crossing       bw_min   bw_max   PM min  Relock  Cold    CPU (s)  Tree
                (MHz)    (MHz)    (deg)   (us)    start
                                                  (us)
 =============  =======  =======  ======  ======  ======  =======  ==============
-slow_cold      4.463    4.907    60.44   0.860   2.784   314.4    c7e26db-dirty
-fast_hot       5.123    6.818    59.79   0.528   2.588   252.9    245f4ee-dirty
-slow_passives  5.220    6.605    59.87   0.528   2.504   225.3    96737a9-dirty
-fast_passives  4.645    5.186    59.80   0.872   2.648   313.3    c7e26db-dirty
+slow_cold      4.378    4.880    60.50   0.860   2.760   237.0    d0a931d
+fast_hot       5.182    7.104    59.84   0.528   2.748   192.6    d0a931d
+slow_passives  5.050    6.700    59.69   0.528   2.576   182.9    d0a931d
+fast_passives  4.602    5.122    59.95   0.880   2.628   237.7    d0a931d
 Limit          >= 3.0   <= 9.0   >= 55   <= 1.5  <= 15
 =============  =======  =======  ======  ======  ======  =======  ==============
 
-Every row is met at every crossing. The least phase margin is 59.79 degrees
-(fast_hot, N = 23) and the least bandwidth 4.46 MHz (slow_cold, N = 15).
-Relock and cold start stay far inside their bounds. KVCO goes as 1/R of
+The runs were ``signoff sim`` of the model bench at the crossing's corner
+with its values given by ``--at``, in a clean clone of tree d0a931d, after
+the divider's repair (schematic cells, model loop). Every row is met at
+every crossing. The least phase margin is 59.69 degrees (slow_passives) and
+the least bandwidth 4.38 MHz (slow_cold). Relock and cold start stay far inside their bounds. KVCO goes as 1/R of
 the fine path, so it follows the passives rather than the devices. With
 passives 20 % high (slow_cold, fast_passives) the filter resistor is
 12.6 kOhm and KVCO 1.6 to 1.9 GHz/V, and with passives 20 % low (fast_hot,
@@ -175,11 +179,11 @@ KVCO changes little, so the bandwidth holds. The slow_cold and fast_passives
 runs took their comparator trips from zero starts (section 8).
 
 The lock point lies closest to the window's upper trip at fast_passives,
-where N = 24 locks in band 26 at 0.4701 V, 6.7 mV under the fitted VH trip
-of 0.4768 V. The search steps up from the middle band and stops at the
-first band whose lock point lies in the window, so the lock point of that
-band can lie near VH. At the sign-off corners the same margin is 23 mV or
-more.
+where N = 24 locks in band 26 at 0.4754 V, 0.8 mV under the fitted VH trip
+of 0.4762 V (tree d0a931d). The search steps up from the middle band and
+stops at the first band whose lock point lies in the window, so the lock
+point of that band can lie near VH. At the sign-off corners the same margin
+is 23 mV or more.
 
 6. Preset release
 =================
@@ -195,18 +199,19 @@ Crossing       PFD         First pulse  Samples   CPU (s)  Tree
                release     (ps)         in band
                (ns)
 =============  ==========  ===========  ========  =======  ==============
-slow_cold      21.788      77.2         3 of 3    239.4    9766094-dirty
-fast_hot       21.784      72.7         3 of 3    264.0    3ddbb59
-slow_passives  21.789      89.6         3 of 3    241.7    cca539f-dirty
-fast_passives  21.783      60.9         3 of 3    558.0    9766094-dirty
+slow_cold      21.786      75.6         3 of 3    126.4    d0a931d
+fast_hot       21.784      70.7         3 of 3    114.7    d0a931d
+slow_passives  21.789      87.4         3 of 3    113.1    d0a931d
+fast_passives  21.782      59.6         3 of 3    120.3    d0a931d
 =============  ==========  ===========  ========  =======  ==============
 
 Every crossing meets both checks of the bench. The first pulse moves from
-60.9 ps at fast_passives to 89.6 ps at slow_passives, against 71.7 ps at
-typical, and stays far under the 300 ps check. The runs at slow_cold and
-fast_passives started from zero after the operating point failed (section
-8), and the fast_passives run stepped at 1.25 ps, so its CPU time covers
-three tries.
+59.6 ps at fast_passives to 87.4 ps at slow_passives, against 69.9 ps at
+typical, and stays far under the 300 ps check. The runs were
+``benches/preset.py DIR --corner NAME`` in a clean clone of tree d0a931d,
+each from initial conditions. With the first keepers of the 2/3 cell the
+slow_cold run gave 1403.8 ps, because the keeper of q2b held it against its
+reset (design notes, section 2.12).
 
 7. Spur and static phase
 ========================
@@ -334,7 +339,13 @@ bandwidth_low_slow_cold      model    slow, -40 C            >= 3.0 MHz
 cold_start_fast_passives     model    fast, passives 1.2     <= 15 us
 reference_spur_slow_cold     spur     slow, -40 C            <= -35 dBc
 static_phase_slow_cold       phase    slow, -40 C            <= 60 ps
+divider_fast_hot             divider  fast, 125 C, 0.665     0 settings
+                                      and 0.735 V            missed
 ===========================  =======  =====================  ==========
+
+divider_fast_hot holds fast_hot and the same point at the high supply,
+where the divider once miscounted after its first output period (section
+4), so the sign-off runs the divider bench at both.
 
 
 10. Oscillator and comparator after the quiet band switch

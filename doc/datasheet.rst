@@ -36,6 +36,13 @@ filter, switched on only during a preset, drives vc1 to vmid. Every unit of
 the band DAC conducts at every code, into the ring where its bit is set and
 to vss otherwise, so a band switch leaves pbias in place.
 
+The divider is a chain of four TSPC 2/3 cells. Their storage nodes are
+dynamic and float for up to 2.9 ns in the last cell, so each cell's
+first-stage pull-down stack is ordered to share no charge onto its
+floating node, and keepers hold the low levels of the flop outputs and the
+input gate's enable. With fast devices at 125 C every storage node stays
+within 57 mV of its rail (divider check record, section 4).
+
 The block diagram is shown below. The analog top (spice/achtileclock.sp)
 holds the blocks above the logic, and the logic (achtileclock_logic) runs
 on the reference clock.
@@ -327,7 +334,12 @@ specification's, or the locked configuration's for comparator_offset and
 the stretch rows. No analog block is drawn on ASAP7, so no figure comes from
 an extracted layout. The source column gives the bench and whether the
 figure comes from the schematic, from the model or is an estimate. A corner
-at which a row is not judged reads n/a.
+at which a row is not judged reads n/a. The divider was mended after that
+run, and the model, loop and divider benches were run again one at a time
+with ``signoff sim`` in a clean clone of tree d0a931d. Their figures equal
+those of the CI run except the power, the agreement at slow, the cold start
+with passives 20 % high and the power by block, which are given from those
+runs and marked d0a931d, and the divider row of section 5.7, which is new.
 
 5.1 Oscillator
 --------------
@@ -398,8 +410,10 @@ ten reference cycles after the divider's release. The rows are listed below.
 =========================  ============  =======  =======  =======  ======================
 Row                        Limit         Typical  Slow     Fast     Source
 =========================  ============  =======  =======  =======  ======================
-power (mW)                 at most 20    1.449    n/a      n/a      loop, transistor run
-power_goal (mW)            at most 1.5,  1.449    n/a      n/a      loop, transistor run
+power (mW)                 at most 20    1.451    n/a      n/a      loop, transistor run,
+                                                                    d0a931d
+power_goal (mW)            at most 1.5,  1.451    n/a      n/a      loop, transistor run,
+                                                                    d0a931d
                            stretch
 lock_typical (ps)          at most 10    2.523    n/a      n/a      loop, settling run
 lock_typical_division      24            24       n/a      n/a      loop, transistor run
@@ -407,15 +421,18 @@ lock_typical_correction    at least 1    1        n/a      n/a      loop, transi
 lock (ps)                  at most 10    2.523    2.143    1.553    loop, settling run
 lock_division              24            24       24       24       loop, transistor run
 lock_correction            at least 1    1        1        1        loop, transistor run
-model_agreement (%)        at most 20    4.14     4.43     5.01     loop, both runs
-                                                                    against the model
+model_agreement (%)        at most 20    4.14     4.42     5.01     loop, both runs
+                                                                    against the model,
+                                                                    d0a931d
 =========================  ============  =======  =======  =======  ======================
 
 lock is the peak-to-peak phase error over the last 16 reference cycles of
 the settling run, and model_agreement the larger gap of the two runs from
 the model's response, as a share of the step, with the band table's own ring
-in the model for both runs. The transistor run's ring ran +26, +383 and
--4 ppm off the table before its PFD started. The lock_typical rows are the
+in the model for both runs. The transistor run's ring ran +44, +384 and
+-131 ppm off the table before its PFD started (d0a931d). At fast the
+transistor run stopped with "timestep too small" at its 2.5 ps bound and
+passed at 2 ps, which the bench takes on its own. The lock_typical rows are the
 lock rows held at typical alone.
 
 5.5 Logic
@@ -462,17 +479,24 @@ The routed logic holds 2341 instances without fill, 255.6 um2 of cells in a
 5.7 Rows at crossings
 ---------------------
 
-Four rows of the project's sign-off configuration hold benches at corner
-crossings where they once stopped (section 8). Each is judged at its
-point with the specification's limit, as listed below.
+Five rows of the project's sign-off configuration hold benches at corner
+crossings where they once stopped or miscounted (section 8). Each is
+judged at its point with the specification's limit, or with none missed
+for the divider, as listed below.
 
 ===========================  ===========================  ================  =======  ================
 Row                          Point                        Limit             Figure   Source
 ===========================  ===========================  ================  =======  ================
 bandwidth_low_slow_cold      slow, -40 C                  at least 3.0 MHz  4.378    model
-cold_start_fast_passives     fast, rscale and cscale 1.2  at most 15 us     2.616    model
+cold_start_fast_passives     fast, rscale and cscale 1.2  at most 15 us     2.628    model, d0a931d
 reference_spur_slow_cold     slow, -40 C                  at most -35 dBc   -86.39   spur, schematic
 static_phase_slow_cold       slow, -40 C                  at most 60 ps     25.24    phase, schematic
+divider_fast_hot             fast, 125 C, 0.665 V         at most 0         0        divider,
+                                                          settings                   schematic,
+                                                                                     d0a931d
+divider_fast_hot             fast, 125 C, 0.735 V         at most 0         0        divider,
+                                                          settings                   schematic,
+                                                                                     d0a931d
 ===========================  ===========================  ================  =======  ================
 
 5.8 Supporting figures
@@ -517,7 +541,7 @@ The supply power of each block in lock at N = 24 comes from the loop
 bench's transistor run, over the same last eight reference cycles as the
 power row. Each block's supply pins are fed through a 0 V source of their
 own in a copy of the parent, and the blocks add up to the whole. The table
-below gives it in mW.
+below gives it in mW, from the runs at tree d0a931d.
 
 ==============================  =======  =======  =======
 Block                           Typical  Slow     Fast
@@ -525,12 +549,12 @@ Block                           Typical  Slow     Fast
 ring with band_dac              1.140    0.994    1.293
 pump with pfd                   0.134    0.125    0.143
 out_buffer                      0.094    0.083    0.109
-divider                         0.033    0.030    0.039
+divider                         0.036    0.031    0.042
 window_comp                     0.030    0.022    0.042
 bias                            0.017    0.016    0.018
 loop_filter                     0.000    0.004    0.000
 kit buffers of the logic        0.000    0.000    0.000
-Whole IP                        1.449    1.274    1.643
+Whole IP                        1.451    1.276    1.646
 ==============================  =======  =======  =======
 
 The ring and its band DAC draw four fifths of the whole. The window ladder
@@ -659,8 +683,11 @@ slow_passives  slow, passives at 0.8       2.6177        8.0730        5.220    
 fast_passives  fast, passives at 1.2       1.5310        6.5965        4.645    59.80  -98.93   20.23
 =============  ==========================  ============  ============  =======  =====  =======  ======
 
-All rows and block checks are met at the four crossings, and the divider
-divides by N for each N from 12 to 24. After the band DAC's quiet switch
+All rows and block checks are met at the four crossings. The divider gives
+its first fb edge on the Nth input edge and divides by N in the three
+output periods after it for each N from 12 to 24 at every crossing, and
+with fast devices at 125 C at 0.735 V as well (tree d0a931d, crossings
+record, section 4). After the band DAC's quiet switch
 the oscillator bench ran again at every crossing (tree 4c5d976), with band
 31 at VH 6.198 GHz at slow_cold and band 0 at VL 2.760 GHz at fast_hot,
 and the comparator bench gave 4.45 to 6.46 mV of offset at the four

@@ -256,6 +256,103 @@ same way at fast. The divider itself divides correctly in every run that
 finishes. The check keeps its 2.5 ps bound at every N, which costs about a
 quarter more time points than the check at 6 GHz.
 
+2.10 Miscount at fast devices and 125 C
+---------------------------------------
+
+Counting three output periods after the first fb edge, with fast devices at
+125 C and each N at its own rate, found the divider miscounting after its
+first period (sign-off divider bench, tree cf5a861, schematic). 8 of the 13
+settings missed at 0.665 V and 10 at 0.735 V. N = 16 divided 16, 4, 16, 4,
+N = 20 to 23 gave N - 8 in their second period, and at 0.735 V N = 12 gave
+22 and N = 24 no second fb edge. The check had judged the first edge and
+one period, and the fast_hot crossing had run at 0.665 V only, so it had
+passed.
+
+Cause: the first-stage node a of the out flop floats low while in is high,
+once out has fallen. Its pull-down stack ran from a through the devices
+gated by q2, modin and p to vss. With p clear, or modin low, the inner nodes
+of that stack had no path to vss and kept the charge of the last time that
+q2 had joined them to a high a. q2 rises at the same edge as out falls, so
+the stack shared that charge onto a. With its gate lifted above vss, the
+2-fin nmos of the b stage conducts in weak inversion, far more at 125 C than
+at 25 C, so b fell through the high phase, more in the longer phases of the
+later cells, until out rose and the next cell took a false clock edge. The
+hold run of the old cells (``DIVIDER_HOLD=1``, tree 25bd2ed on branch
+wk-div-old, schematic) gave a low a up to 152 mV in cell 0 and 164 mV in
+cell 3, and a high b down by 283 to 344 mV in cells 1 to 3 at 0.665 V. The 1 fF hold capacitor on a,
+sized for the clock's coupling through the clocked pmos (section 2.2), only
+divided that charge.
+
+Fix: the stack now runs from a through the devices gated by p, modin and q2
+to vss. p is a fixed ratio bit, so its inner node is either part of a or
+never joined to it, and q2 at vss empties the rest each time it rises. With
+that change alone every N divided correctly at both supplies (tree 3c20ae9 on
+branch wk-div-nokeep, schematic), but through the 2.9 ns low phase of the
+last cell's clock at N = 15 the low level of o3 rose by 219 mV and that of
+q2b by 138 mV at 0.735 V, from the leakage of their off pull-ups. Each now
+has an nmos keeper beside the clocked nmos of its stage, gated by the node's
+inverse (a new inverter for out, q2 for q2b), so it conducts only while the
+second-stage node is high, as the clocked nmos does. The cell grew from 44
+to 48 devices.
+
+Keepers on the precharged nodes b, e and h were tried first, in copies of
+the cell that were not kept. Gated by the stage's output alone, they slowed
+the 1-fin q2 and modout stages until the last cell lost its modulus and
+N = 16 to 23 divided by N - 8. Gated also by the first-stage node, they
+turned on again when that node fell late in the high phase, and the
+divider stopped dividing at slow below the top of the ring's range.
+
+2.11 Enable coupling of the input clock gate
+--------------------------------------------
+
+The same hold run showed en0, the enable of the kit NAND that gates the
+input clock, stepping down by 228 mV at 0.665 V and 249 mV at 0.735 V at
+each rising edge of the input clock and staying there through the high
+phase (tree 3c20ae9, schematic). The NAND couples its falling output into the
+enable input, and nothing drives en0 while the clock is high. The gate still
+passed every edge, but its nmos was left with about two thirds of vdd. A
+weak pmos (1 fin, 80 nm) from vdd to en0, gated by clkb, now restores the
+enable while the gate passes the clock. It is off whenever en0 is low, so it
+never sets the enable, and rst clears en0 through it. The other three gates
+are built from devices and step by under 6 mV.
+
+2.12 Keepers against the reset at slow and -40 C
+------------------------------------------------
+
+With minimum-length keepers, the preset-release bench at the slow_cold
+crossing gave a first pump pulse of 1403.8 ps against 300 ps (tree 1b7b4da,
+schematic): fb came eight input cycles early after the release and divided
+by 24 after that. In reset the clock is held low, so e stays precharged and
+the keeper of q2b conducts whenever q2 is high. Held against the reset pass
+gate, which must set q2b of the last cell high, it kept q2b low at slow and
+-40 C, and the chain left reset in the wrong state. The divider check at
+the same crossing, which starts from initial conditions with two clock
+periods of reset, passed.
+
+An nmos gated by rstb in series with each keeper opened it in reset, but the
+loop bench's transistor run at fast then stopped with "timestep too small"
+at 2.5 ps and again at 2 ps, 6.8 ns after the divider's release (tree
+81097ba, schematic). The keepers are now 80 nm long instead, so the pass
+gate outpulls them, and they still hold a low level against the leakage of
+the off pull-up. The cell keeps 48 devices. The preset-release bench then
+gave its first pulse within 300 ps at every crossing (crossings record,
+section 6).
+
+2.13 Hold of the storage nodes
+------------------------------
+
+``make divider_hold`` runs the divider bench with fast devices at 125 C at
+both supplies and judges every storage node through each clock phase in
+which it floats, from 60 ps after the edge to the next edge. With the cell
+and gate as they are now (tree d0a931d, schematic) the worst departure from
+a rail was 54.5 mV at 0.665 V and 56.1 mV at 0.735 V, on the high level of
+q2b in the last cell through the 1.92 ns low phase of its clock at N = 23.
+A low first-stage node stays within 10.8 mV, en0 within 10.3 mV, and the
+low level of a precharged node floating after its first stage has fallen
+within 50.6 mV. Every N divides correctly at both supplies. With the
+minimum-length keepers of tree 1b7b4da the worst was 69.9 mV on the same
+node, since the shorter keeper leaked more from the high level.
+
 3. PFD and pump
 ===============
 
@@ -1630,3 +1727,20 @@ the sign-off read the run as giving no value, whereas a fault must take its
 row from pass to fail. The bench now exits 0 after printing a derate of 0,
 and the faulted bench then gave ``row flow_derate, missed: 0 %`` under
 ``signoff sim`` on a patched copy, with every routed row unmeasured.
+
+9.10 The divider bench in CI
+----------------------------
+
+The divider bench joins the sign-off for the row divider_fast_hot, at one
+corner with two supplies. Each run holds 13 settings of 4N clock periods
+at a 2.5 ps bound, and took 328.7 and 330.1 CPU s in a clean clone of tree
+d0a931d, so the bench adds about 11 CPU minutes, about 6 minutes of wall
+time on two cores. ``make test`` runs the same check at typical, which now
+counts three output periods in place of one, so each of its runs lasts
+twice as long, and it took 327.1 CPU s in the same clone. The 2/3 cell grew
+from 44 to 48 devices and the divider from 232 to 249, about 3 % of the
+loop bench's transistor deck. The transistor run at fast now stops at its
+2.5 ps bound and passes at 2 ps, which the bench does on its own (762.2 CPU s
+for the bench at fast against 769.8 s at tree 1b7b4da, where it passed at
+2.5 ps, both beside other runs). The loop bench at typical and slow took
+579.1 and 592.1 CPU s in the same clone.

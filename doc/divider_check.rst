@@ -36,6 +36,23 @@ every cell clock passes a gate. Each gate's enable is set while rst and its
 clock are both low, and cleared by rst at once. The first pulse that a gate
 passes is therefore the first whole one after the release.
 
+Each cell's storage nodes are dynamic, and the slowest cells hold them for
+the longest phases, up to 1.5 ns with the clock high and 2.9 ns with it low
+in the last cell. Three measures keep every node at its level through them
+at fast devices and 125 C, where leakage is highest:
+
+* The first-stage pull-down stack of the out flop runs from a through the
+  devices gated by p, modin and q2 to vss. p is a fixed ratio bit, and q2
+  empties the stack each time it rises, so no inner node of the stack can
+  share its charge onto a while a floats low.
+* out and q2b each have an nmos keeper for their low level, beside the
+  clocked nmos of their stage and gated by the node's inverse. Like that
+  nmos it conducts only while the second-stage node is high.
+* en0 has a weak pmos keeper gated by clkb, which restores it after the kit
+  NAND couples its falling output into it at each rising edge of the input
+  clock. The keeper is off whenever en0 is low, so rst still clears the
+  enable and the keeper never sets it.
+
 2. Check
 ========
 
@@ -56,90 +73,109 @@ extracted netlist. With the schematic netlist instead, N = 23 stopped at the
 fast corner with "timestep too small" on clk.
 
 A setting passes when the first fb rising edge follows the Nth clk rising
-edge after the release and the output period after it holds N clk rising
-edges. The first edge shows the reset state and the release, and the whole
-period shows division by N. A run starts two clock periods before the
+edge after the release and each of the three output periods after it holds
+N clk rising edges. The first edge shows the reset state and the release,
+and the three periods show division by N once the slower cells have run
+through their longest phases. A run starts two clock periods before the
 release and stops half a clock period after the source edge that launches
-the second fb edge. The bench exits non-zero on any miss. The delay is
-measured from the clk edge that completes a division to the fb edge.
+the fourth fb edge. Run by hand, the bench exits non-zero on any miss. The
+delay is measured from the clk edge that completes a division to the fb
+edge.
 
 The step bound is 2.5 ps at every N. Nearly every step sits at the bound,
-so the cost of a run follows its length in time, and 2N clock periods at
-N x 250 MHz last 8 ns at every N.
+so the cost of a run follows its length in time, and 4N clock periods at
+N x 250 MHz last 16 ns at every N.
+
+``make test`` runs the check at typical. The sign-off runs the same bench
+with fast devices at 125 C at 0.665 and 0.735 V (row divider_fast_hot,
+settings_missed at most 0), where it takes its corner from the sign-off and
+prints the misses as the row's figure. ``--clock GHZ`` clocks every N at one
+rate, and ``DIVIDER_HOLD=1`` in the environment adds the hold run of
+section 4.
 
 3. Results
 ==========
 
-Every setting passes at every corner and at the fast_hot crossing (ff at
-0.665 V and 125 C, crossings record, section 1). The results below come from
-the schematic at tree 9ba1606, with each N at its own rate. The corner runs
-were made with ``--workers 1``, and the crossing run through
-``benches/crossings.py --bench divider --crossing fast_hot`` into
-build/crossings/divider-fast_hot. The first edge is counted in clk rising
-edges after the release.
+Every setting passes at every corner, at the four crossings of the
+crossings record and with fast devices at 125 C at both ends of the supply.
+The runs below come from the schematic at tree d0a931d, in a clean clone,
+with each N at its own rate. The corner and crossing runs were
+``benches/divider.py DIR --corner NAME --workers 1``, and the two runs at
+125 C were the sign-off's divider bench under ``signoff sim`` with
+``--corner fast --at temp=125 --at vdd=V``. Each setting's first fb edge
+came on the Nth clk rising edge after the release, and each of the three
+output periods after it held N clk rising edges, at every N from 12 to 24
+(3.0 to 6.0 GHz), in every run listed below. The delay runs from the clk
+edge that completes a division to the fb edge, and the CPU time is that of
+the 13 runs, one at a time beside other simulations.
 
-=== ===== ========= ========== ========== ========== ========== ===========
-N   clk   clk at    First      First      First      First      Division
-    (GHz) release   edge       edge       edge       edge       (all four)
-                    typical    slow       fast       fast_hot
-=== ===== ========= ========== ========== ========== ========== ===========
-12  3.00  high      12         12         12         12         12
-13  3.25  low       13         13         13         13         13
-14  3.50  high      14         14         14         14         14
-15  3.75  low       15         15         15         15         15
-16  4.00  high      16         16         16         16         16
-17  4.25  low       17         17         17         17         17
-18  4.50  high      18         18         18         18         18
-19  4.75  low       19         19         19         19         19
-20  5.00  high      20         20         20         20         20
-21  5.25  low       21         21         21         21         21
-22  5.50  high      22         22         22         22         22
-23  5.75  low       23         23         23         23         23
-24  6.00  high      24         24         24         24         24
-=== ===== ========= ========== ========== ========== ========== ===========
+======================  ========  ==========  =======
+Run                     Settings  Delay (ps)  CPU (s)
+                        passed
+======================  ========  ==========  =======
+typical                 13 of 13  26.0-26.4   327.1
+slow                    13 of 13  32.9-33.3   330.4
+fast                    13 of 13  21.0-21.3   327.0
+slow_cold               13 of 13  30.3-30.7   339.8
+fast_hot                13 of 13  25.5-25.9   338.2
+slow_passives           13 of 13  32.9-33.4   340.1
+fast_passives           13 of 13  21.0-21.3   337.6
+fast, 0.665 V, 125 C    13 of 13  25.5-25.9   330.1
+fast, 0.735 V, 125 C    13 of 13  23.2-23.5   328.7
+======================  ========  ==========  =======
 
-The delay from the clk edge that completes a division to the fb edge is
-listed below, with the ngspice CPU time of the 13 runs and the number of
-time points. The check at 6 GHz (tree 9d7a3e4) ran beside each corner run,
-one run at a time each, so the two CPU times of a row were taken under the
-same load. The machine was shared with other jobs, which inflates both.
+The same sign-off bench on the cells before their repair (tree cf5a861)
+missed 8 settings at 0.665 V and 10 at 0.735 V, all in the second or a
+later output period (design notes, section 2.10).
 
-==========  ==========  ====================  ====================  ===============
-Run         Delay (ps)  CPU at 6 GHz (s)      CPU at N x 250 MHz    Time points
-                                              (s)                   (6 GHz, own)
-==========  ==========  ====================  ====================  ===============
-typical     25.2-25.6   289.5                 355.7                 40224, 50804
-slow        32.0-32.4   293.3                 348.6                 40224, 50801
-fast        20.5-20.8   318.8                 365.8                 40224, 50801
-fast_hot    24.6-24.9   -                     341.9, two at a time  50801
-==========  ==========  ====================  ====================  ===============
+The divider was also clocked at the top of each corner's ring range, every
+N from one clock with ``--clock``, and missed no setting: 7.4 GHz at
+typical, 6.6 GHz at slow, 8.3 GHz at fast and 9.5 GHz with fast devices at
+0.735 V and 125 C (the last under ``signoff sim`` with
+``DIVIDER_CLOCK_GHZ=9.5``, same tree).
 
-The check now costs 15 to 23 % more CPU time than at 6 GHz, and 26 % more
-time points, which do not depend on the load. It covers 500.5 clock periods
-against 512, but they are longer at the lower N, so the runs last 111.6 ns
-in all against 85.3 ns. The delays are those of the check at 6 GHz to within
-0.1 ps, and at fast_hot they span the same range as the earlier run at
-6 GHz (crossings record, section 4).
-
-4. Run length and step bound
+4. Hold of the storage nodes
 ============================
 
-Each run used to stop one clock period plus the release phase after the
-launching edge of the second fb edge, which is 0.7 to 1.1 periods later than
-now. Runs with the earlier stop and each N at its own rate were made at
-every corner (typical at 9d7a3e4-dirty, slow and fast at 9ba1606). Every
-first edge, division and delay came out exactly the same, and the runs took
-52025 to 52028 time points against 50801 to 50804.
+The hold run (``make divider_hold``, the bench with ``DIVIDER_HOLD=1``)
+saves every storage node of the four cells, the four enables and the
+retiming flop, and judges each through every clock phase in which it
+floats, at the levels it holds there. The window of a phase opens 60 ps
+after its clock edge, once the node has made its own edge with fast
+devices, and closes 5 ps before the next edge. A node's departure is its
+furthest distance from the rail that it holds. At slower devices the
+nodes that fall on purpose during a phase are still falling when the window
+opens, so the run is meant for fast devices.
+
+The worst departures at 125 C with fast devices (tree d0a931d, schematic)
+are listed below in mV.
+
+===========================================  =========  =========
+Node                                         0.665 V    0.735 V
+===========================================  =========  =========
+q2b of cell 3, high, 1.92 ns clock low       54.5       56.1
+out of cell 3, high, 1.92 ns clock low       52.1       54.5
+h of cell 3, low, 1.53 ns clock high         47.3       50.6
+first-stage nodes a, d, g, low, clock high   10.2       10.8
+en0, high, clock high                        9.7        10.3
+en1 to en3, high, clock high                 5.7        6.0
+===========================================  =========  =========
+
+Every storage node stays within 57 mV of its rail. The cells before their
+repair left a low first-stage node up to 164 mV above vss and a high
+second-stage node up to 344 mV under vdd (tree 25bd2ed on branch
+wk-div-old, design notes, section 2.10).
+
+5. Step bound
+=============
 
 A step bound that follows the clock period (0.015 of it, 2.5 ps at 6 GHz)
-would have kept the CPU time where it was at 6 GHz, but it does not run. At
-5 ps N = 12 stopped at typical with "timestep too small" on clk. With the
-bound capped at 4 ps (tree 88a3649), N = 14 to 20 (bounds of 3.0 to 4.0 ps)
-stopped the same way at fast, while every setting passed at typical and
-slow. The bound therefore stays at 2.5 ps, the bound of the transistor runs
-of the whole loop.
+does not run. At 5 ps N = 12 stopped at typical with "timestep too small"
+on clk, and with the bound capped at 4 ps N = 14 to 20 stopped the same way
+at fast (design notes, section 2.9). The bound therefore stays at 2.5 ps,
+the bound of the transistor runs of the whole loop.
 
-5. Release timing
+6. Release timing
 =================
 
 The gate's enable sets about 15 ps after rst falls at the slow corner. A

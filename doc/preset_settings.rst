@@ -42,37 +42,30 @@ reference samples after the preset.
 
 All three settings meet the limits. The results are listed below. Each run
 holds every block on its schematic, and its folder keeps the deck, the log
-and the project's version (74890f8 with the start at the short reference
-period, which is the bench of commit d3108ec). The runs were
-``python3 benches/preset.py /tmp/pre/nN N``, in folders outside the tree
-that are not kept, and they shared the machine with other simulations.
+and the project's version. The runs were
+``python3 benches/preset.py build/preset-N N`` in a clean clone of tree
+d0a931d, beside other simulations on a shared machine.
 
 =====================  ================  ================  ================
 Figure                 N = 12            N = 16            N = 24
 =====================  ================  ================  ================
 Clock                  3.0 GHz           4.0 GHz           6.0 GHz
-Divider release        19.790 ns         19.791 ns         19.790 ns
+Divider release        19.790 ns         19.790 ns         19.790 ns
 PFD release            21.784 ns         21.784 ns         21.784 ns
-First pump pulse       71.5 ps           71.5 ps           71.7 ps
+First pump pulse       69.7 ps           69.7 ps           69.9 ps
 Samples in band        3 of 3            3 of 3            3 of 3
-ngspice CPU            262 s             291 s             285 s
-Run folder             /tmp/pre/n12      /tmp/pre/n16      /tmp/pre/n24
+ngspice CPU            103 s             109 s             114 s
 =====================  ================  ================  ================
-
-With the register writes at the 250 MHz reference, the divider was
-released at 45 ns and the runs (60 ns) gave the same first pulses (71.5,
-71.5 and 71.7 ps) and samples at 406, 433 and 449 CPU s.
 
 The first pulse is within 0.2 ps at every setting. The divider's first
 output follows the Nth clock edge after its release at every N, and the
 clock leads each reference edge by the same 23.3 ps, so fb meets ref with
-the same offset. With the kit's extracted cells the first pulse was 74.1 ps
-at N = 12 and 16.
+the same offset.
 
 4. Run time
 ===========
 
-The deck holds 560 BSIM-CMG devices: the divider (232), the pump (98), the
+The deck holds 577 BSIM-CMG devices: the divider (249), the pump (98), the
 bias (88), the window comparator (40), the PFD (36), the loop filter (6), the
 clock driver (4) and 14 kit buffers (56). Most steps (89 % at N = 24) are
 the 2.5 ps maximum, so a run takes about 25,000 steps, and its cost is set

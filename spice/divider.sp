@@ -22,8 +22,8 @@ Xrstb  vss vdd rst rstb INVx1_ASAP7_75t_L
 * low, and cleared by rst at once. It floats high while the clock is high.
 * An enable that is still rising when its clock rises stops part way and
 * passes a runt clock, so the enables carry no hold capacitor and their
-* 2-fin stacks set them within about 15 ps at slow. The longest float, about 1.3 ns
-* on en3 at N = 12, is short against the leakage of the 1-fin nmos.
+* 2-fin stacks set them within about 15 ps at slow. The longest float, about 1.5 ns
+* on en3 at N = 13, is short against the leakage of the 1-fin nmos.
 *
 * The kit NAND couples its falling output into en0 at every rising edge of
 * in, by about a third of vdd. A keeper gated by clkb restores en0 while the

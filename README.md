@@ -49,7 +49,12 @@ from one CI run (`taskset -c 0,1 bash .ci/run` on a fresh clone with HOME
 empty, tree 00c7fe6, run folders under
 `build/signoff/achtileclock/spec/BENCH/CORNER`). Its last line was SIGNOFF
 OPEN: every row was met except the six that later work builds, which stand
-in `signoff/pending`.
+in `signoff/pending`. The divider's 2/3 cell and input gate were mended
+after that run (design notes, sections 2.10 to 2.13), so the model, loop
+and divider benches were run again one at a time with `signoff sim` at tree
+d0a931d. Their figures equal those of the CI run except the power, the
+agreement at slow and the divider row, which the table gives from those
+runs.
 Every transistor figure comes from the schematic, since nothing analog is
 drawn on ASAP7. The vco rows come from transistor runs of the oscillator
 chain, and the loop-dynamics rows from the real-number model fitted at the
@@ -83,9 +88,9 @@ parasitics extracted from it.
 | lock, residual (ps) | at most 10 | 2.52 | 2.14 | 1.55 | loop bench, settling run |
 | lock_division | 24 | 24.000 | 24.000 | 24.000 | loop bench, transistor run |
 | lock_correction | 1 | 1 | 1 | 1 | loop bench, transistor run |
-| model_agreement (%) | at most 20 | 4.14 | 4.43 | 5.01 | loop bench, both runs against the model, table's ring |
-| power (mW) | at most 20 | 1.449 | - | - | loop bench, transistor run |
-| power_goal (mW) | at most 1.5, stretch | 1.449 | - | - | loop bench, transistor run |
+| model_agreement (%) | at most 20 | 4.14 | 4.42 | 5.01 | loop bench, both runs against the model, table's ring (d0a931d) |
+| power (mW) | at most 20 | 1.451 | - | - | loop bench, transistor run (d0a931d) |
+| power_goal (mW) | at most 1.5, stretch | 1.451 | - | - | loop bench, transistor run (d0a931d) |
 | logic_passed | at least 6 | 13 | - | - | logic bench (model, typical) |
 | logic_failed | 0 | 0 | - | - | logic bench |
 | logic_reset | 0 | 0 | - | - | Icarus reset test |
@@ -93,17 +98,20 @@ parasitics extracted from it.
 | flow_setup (ns) | at least 0 | - | 0.690 | 0.857 | flow bench, routed layout |
 | flow_hold (ns) | at least 0 | - | 0.105 | 0.047 | flow bench, routed layout |
 | flow_route | 0 | 0 | - | - | flow bench, detailed route |
+| divider_fast_hot (settings) | at most 0 | - | - | 0, 0 | divider bench, fast at 125 C, 0.665 and 0.735 V (d0a931d) |
 
 The lock_typical rows are the lock rows held at typical alone, with the same
 figures. The flow rows are judged once, since the flow times its own slow
 and fast Liberty corners (SS at 0.63 V and 100 C, FF at 0.77 V and 0 C) in
 one run with a 5 % derate. No LVS is claimed for the routed logic, because
-the flow's `make lvs` fails as installed (flow record). Four rows of the
+the flow's `make lvs` fails as installed (flow record). Five rows of the
 project's own configuration hold benches at crossings where they
-once stopped (crossings record, section 9). They gave 4.38 MHz for
-bandwidth_low and -86.4 dBc and 25.2 ps for the spur and static phase at
-slow and -40 C, and 2.62 us of cold start at fast with the passives 20 %
-high.
+once stopped or miscounted (crossings record, section 9). They gave
+4.38 MHz for bandwidth_low and -86.4 dBc and 25.2 ps for the spur and static
+phase at slow and -40 C, and 2.63 us of cold start at fast with the passives
+20 % high (d0a931d). The divider bench, with fast devices at 125 C, missed
+no setting of N = 12 to 24 at 0.665 V or at 0.735 V (row divider_fast_hot,
+d0a931d).
 
 The runs lock at N = 24 in the measured band whose lock point lies nearest
 vmid: band 22 at 382 mV at typical (139 mV above VL, 71 mV below VH), band 27
@@ -114,7 +122,7 @@ the settling run at every corner.
 model_agreement is the larger gap of the two runs from the model's response
 to a step of the run's own first error, as a share of that step, with the
 band table's own ring in the model for both runs. The transistor run's ring
-ran +26, +383 and -4 ppm off the table open loop before its PFD started,
+ran +44, +384 and -131 ppm off the table open loop before its PFD started,
 which the bench prints beside the figure and never applies to it. The band
 DAC's switch leaves pbias in place, the band sweep drives the band bits
 through the parent's kit buffers, and the loop bench measures its bands at
@@ -140,7 +148,7 @@ comparators' |mean| + 3 sigma, 4.92, 7.03 and 5.03 mV at typical, slow and
 fast, where the comparators without their auto-zeroed amplifiers had about
 16 mV sigma each. The same search on the nominal circuit gives the model
 its VL, vmid and VH, and the bench also shows C1 ending a four-cycle preset
-within 0.06, 0.89 and 0.31 mV of 0.5 vdd. The IP draws 1.449 mW at typical
+within 0.06, 0.89 and 0.31 mV of 0.5 vdd. The IP draws 1.451 mW at typical
 in lock at N = 24, of which the ring with its band DAC takes 1.140 mW and
 the window comparator with its 20 kOhm ladder 0.030 mW, against 2.43 mW
 with the 400 Ohm ladder before (datasheet, section 5.8).
@@ -195,11 +203,12 @@ lock that the retry from band 16 either recovered or reported.
 The loop bench also ran at N = 12 and 16 and from a -100 ps step at typical
 (`make loop_settings`, `make loop_negative_step`; loop settings record): each
 meets the lock rows, with agreement 7.0, 10.6 and 3.3 %. The preset-release
-bench (`make test`, N = 24, typical) gives a first pump pulse of 71.7 ps
-against 300 ps and three of three comparator samples in band, and 71.5 ps at
-N = 12 and 16 (`make preset_settings`). The divider check in `make test`
-finds the first fb edge on the Nth input edge after the release, and
-division by N, for every N from 12 to 24. The band plan over 32 mismatch
+bench (`make test`, N = 24, typical) gives a first pump pulse of 69.9 ps
+against 300 ps and three of three comparator samples in band, and 69.7 ps at
+N = 12 and 16 (`make preset_settings`, tree d0a931d, schematic). The
+divider check in `make test` finds the first fb edge on the Nth input edge
+after the release, and division by N in each of the three output periods
+after it, for every N from 12 to 24. The band plan over 32 mismatch
 seeds, each judged inside the window of its own comparator trips, misses
 at no seed at typical or slow (least fmax 6.968 and 6.241 GHz, least
 overlap 45.7 and 37.0 %; band plan record, tree 4f9898f, before the band
@@ -235,6 +244,7 @@ Further design runs, outside CI, are listed below.
 | logic | the logic bench around the real-number model |
 | drift | the drift bench: lock, frequency error and relock on the model along temperature ramps at typical, with the stand-in trim and inner thresholds |
 | overlap_seeds | the band plan over 32 threshold seeds at typical and slow |
+| divider_hold | every storage node of the divider through the phases where it floats, fast devices at 125 C, at 0.665 and 0.735 V |
 | preset_settings | the preset-release bench at N = 12 and 16 |
 | loop_settings | the loop bench at N = 12 and 16 |
 | loop_negative_step | the loop bench from a -100 ps phase step |
