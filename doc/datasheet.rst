@@ -39,8 +39,8 @@ to vss otherwise, so a band switch leaves pbias in place.
 The divider is a chain of four TSPC 2/3 cells. Their storage nodes are
 dynamic and float for up to 2.9 ns in the last cell, so each cell's
 first-stage pull-down stack is ordered to share no charge onto its
-floating node, and keepers hold the low levels of the flop outputs and the
-input gate's enable. With fast devices at 125 C every storage node stays
+floating node, and keepers hold the low levels of out and q2b and the high
+level of the input gate's enable. With fast devices at 125 C every storage node stays
 within 57 mV of its rail (divider check record, section 4).
 
 The block diagram is shown below. The analog top (spice/achtileclock.sp)
