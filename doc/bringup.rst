@@ -91,6 +91,14 @@ could never lock and the driver refuses it.
 3.1 Start-up
 ------------
 
+After the supply and ibias come up, the band DAC's bias pbias settles
+through the bias cell's filter of 400 kOhm and 8 pF (a time constant of
+3.2 us with nominal passives and 4.6 us with the slow corner's). A cold
+start begun while it is still settling can end in cal_fail, or lose lock
+after locking, so the firmware must wait for the filter to settle before
+the first CTRL write with enable set. The driver holds no such wait, and
+no run of the project has measured the settling.
+
 After reset the firmware calls ``achtileclock_init`` and, where the default
 table is not wanted, ``achtileclock_set_pump_table``. ``achtileclock_lock``
 with warm clear then writes CTRL with the setting and enable. With no stored

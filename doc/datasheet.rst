@@ -30,11 +30,15 @@ only the fine loop settles.
 Each of the window comparator's two thresholds is an auto-zeroed inverter
 amplifier ahead of a StrongARM latch. The amplifier stores its own offset
 on its input capacitor while ref is low, and its gain divides the latch's
-offset, so a threshold moves by 1 to 2 mV sigma under device mismatch. The
-thresholds come from a 20 kOhm ladder, and a 300 Ohm divider in the loop
-filter, switched on only during a preset, drives vc1 to vmid. Every unit of
-the band DAC conducts at every code, into the ring where its bit is set and
-to vss otherwise, so a band switch leaves pbias in place.
+offset, so the comparator's own offset is 0.6 to 2.0 mV sigma under device
+mismatch (section 5.8). The thresholds come from a 20 kOhm ladder, and a
+300 Ohm divider in the loop filter, switched on only during a preset,
+drives vc1 to vmid. Both trips follow vmid. Outside a preset the divider's
+switches (Npredp and Npredn) are off, but at 125 C their leakage pulls vmid
+up, and under mismatch in the loop filter the trips spread there by more
+than the comparator's own offset. Every unit of the band DAC conducts at
+every code, into the ring where its bit is set and to vss otherwise, so a
+band switch leaves pbias in place.
 
 The divider is a chain of four TSPC 2/3 cells. Their storage nodes are
 dynamic and float for up to 2.9 ns in the last cell, so each cell's
@@ -244,11 +248,21 @@ write wins in the same cycle.
 4.1 Start-up and cold start
 ---------------------------
 
-In all runs the supply, ibias and ref were present before rst_n was
-released. Reset clears BAND_TABLE, returns PUMP_TABLE to N, sets the band to
-16 and holds the PFD and divider, and vctrl is left untouched. A CTRL write
-with enable set, to a setting without a valid stored code, starts a cold
-start in the steps below.
+The supply, ibias and ref must be present before rst_n is released, as
+they were in every run. After the supply and ibias come up, pbias settles
+through the bias cell's filter of 400 kOhm and 8 pF, whose time constant is
+3.2 us with nominal passives and 4.6 us with the slow corner's. The band
+DAC follows pbias, so a cold start begun while it is still settling can end
+in cal_fail, or lock in a band that the settling current then pushes out of
+the window, and lose lock. Firmware must wait for the filter to settle
+before the first CTRL write with enable set. No run of the project has
+measured that settling after a supply ramp, so no wait is given here as a
+figure.
+
+Reset clears BAND_TABLE, returns PUMP_TABLE to N, sets the band to 16,
+sets CTRL.track and holds the PFD and divider, and vctrl is left
+untouched. A CTRL write with enable set, to a setting without a valid
+stored code, starts a cold start in the steps below.
 
 1. PRESET holds pfd_rst and div_rst high and ties vc1 and vctrl to vmid for
    4 reference cycles. The band is the stored code, or 16 while none is
@@ -259,18 +273,20 @@ start in the steps below.
 3. In SEARCH the band counter steps up on the samples in, above, above and
    down on in, below, below. Each step, and each step refused at band 31
    or 0, starts a new preset.
-4. After 64 in-band samples in a row the sequencer enters SETTLE, where the
-   lock detector counts fb edges over windows of 32 reference cycles.
+4. After 64 in-band samples in a row the sequencer enters CENTRE with
+   CTRL.track set, where the trim is centred with the loop closed (register
+   record, section 3.6), and then SETTLE. With track clear it enters SETTLE
+   directly. In SETTLE the lock detector counts fb edges over windows of 32
+   reference cycles.
 5. Two matching windows in a row, with the last sample in band, enter
    LOCKED. lock is asserted and the band is stored in BAND_TABLE as valid.
 
-A cold start took at most 2.96 us in the model over the 13 settings at the
-three corners (section 5.2). The C bring-up driver in sw/ initialises the
-registers, programs the pump table, locks at a setting within a poll
-budget, changes setting and handles calibration failure and loss of lock
-with one retry from band 16. Its sequences and error codes are described in
-the bring-up driver record (doc/bringup.rst), whose harness drives the
-registers through DPI in Verilator against the model at typical
+Section 5.2 gives the longest cold start in the model. The C bring-up
+driver in sw/ initialises the registers, programs the pump table, locks at
+a setting within a poll budget, changes setting and handles calibration
+failure and loss of lock with one retry from band 16. Its sequences and
+error codes are described in the bring-up driver record, whose harness
+drives the registers through DPI in Verilator against the model at typical
 parameters. There, a cold start from reset reached lock in 0.540 to
 2.344 us over the 13 settings (bring-up driver record, section 5.1).
 
@@ -278,14 +294,14 @@ parameters. There, a cold start from reset reached lock in 0.540 to
 -------------------
 
 A CTRL write to a setting with a valid stored code is a relock. With warm
-clear it presets the stored code and passes through SEARCH to SETTLE and
-LOCKED. The longest such relock took 0.784 us in the model (section 5.2).
-With warm set and a valid stored code the write enters SETTLE
-directly, with no preset and no divider restart, and n and code change at
-the edge of the write. A warm write suits firmware that retunes at a known
-lock point. In the logic bench a warm write from N = 14 to 15 at band 10
-settled in 0.44 us (model, typical parameters). A write with warm set and no
-valid code acts as a cold start. Through the bring-up driver, cold relocks
+clear it presets the stored code and passes through SEARCH, and CENTRE
+with track set, to SETTLE and LOCKED. Section 5.2 gives the longest such
+relock in the model. With warm set and a valid stored code the write
+enters SETTLE directly, with no preset and no divider restart, and n and
+code change at the edge of the write. A warm write suits firmware that
+retunes at a known lock point. In the logic bench a warm write from N = 14
+to 15 at band 10 settled in 0.44 us (model, typical parameters). A write
+with warm set and no valid code acts as a cold start. Through the bring-up driver, cold relocks
 between N = 24, 12 and 18 showed lock 0.540 us after the write and warm
 ones 0.276 us after it, read by polling STATUS every 8 reference cycles
 (bring-up driver record, section 5.2).
@@ -374,6 +390,12 @@ phase_margin (deg)    at least 55   61.12    60.71    60.15    model
 relock (us)           at most 1.5   0.596    0.852    0.528    model
 cold_start (us)       at most 15    2.492    2.892    2.492    model
 ====================  ============  =======  =======  =======  ===============
+
+The relock and cold_start figures, here and in sections 5.7 and 6, were
+taken with CTRL.track clear. The reset value and the driver set track,
+which adds the wait in CENTRE to each relock and cold start. That wait is
+at least 49 reference cycles (0.196 us), and longer when the trim steps
+(register record, section 3.6).
 
 5.3 Noise, spur and static phase
 --------------------------------
@@ -532,10 +554,16 @@ Comparator offset, below (mV)          -1.63 +- 1.10    -1.12 +- 1.97    -2.65 +
 Preset residual of C1 (mV)             0.060            0.887            0.314
 =====================================  ===============  ===============  ===============
 
-VL and VH are the comparator trips of the nominal circuit, and the
-comparator offsets are the mean and sigma over 32 seeds. The static phase
-figure is the larger of the worst seed and \|mean\| + 3 sigma. Lock rose at
-reference cycle 63 of the settling run at each corner.
+VL and VH are the comparator trips of the nominal circuit with vmid
+loaded by the window comparator alone, and the model bench takes them so.
+The vco bench measures its bands at the ladder's taps. In the analog top
+the loop filter's preset switches also hang on vmid, and at 125 C their
+leakage while off raises vmid and both trips. There the lock point sits
+nearer VL than the slow column gives, and band 0 runs faster at VL than
+range_low of section 5.1. The comparator offsets are the mean and sigma
+over 32 seeds. The static phase figure is the larger of the worst seed and
+\|mean\| + 3 sigma. Lock rose at reference cycle 63 of the settling run at
+each corner.
 
 The supply power of each block in lock at N = 24 comes from the loop
 bench's transistor run, over the same last eight reference cycles as the

@@ -100,7 +100,10 @@ parasitics extracted from it.
 | flow_route | 0 | 0 | - | - | flow bench, detailed route |
 | divider_fast_hot (settings) | at most 0 | - | - | 0, 0 | divider bench, fast at 125 C, 0.665 and 0.735 V (d0a931d) |
 
-The lock_typical rows are the lock rows held at typical alone, with the same
+The relock and cold_start figures, at the crossings too, were taken with
+CTRL.track clear. The reset value and the driver set track, which adds the
+wait in CENTRE to each relock and cold start (datasheet, section 5.2). The
+lock_typical rows are the lock rows held at typical alone, with the same
 figures. The flow rows are judged once, since the flow times its own slow
 and fast Liberty corners (SS at 0.63 V and 100 C, FF at 0.77 V and 0 C) in
 one run with a 5 % derate. No LVS is claimed for the routed logic, because
@@ -146,9 +149,9 @@ approximation inside one transient, for each of 32 fixed seeds with a 15 mV
 threshold sigma on every device. offset_mv is the larger of the two
 comparators' |mean| + 3 sigma, 4.92, 7.03 and 5.03 mV at typical, slow and
 fast, where the comparators without their auto-zeroed amplifiers had about
-16 mV sigma each. The same search on the nominal circuit gives the model
-its VL, vmid and VH, and the bench also shows C1 ending a four-cycle preset
-within 0.06, 0.89 and 0.31 mV of 0.5 vdd. The IP draws 1.451 mW at typical
+16 mV sigma each. The same search on the nominal circuit, with vmid loaded
+by the window comparator alone, gives the model its VL, vmid and VH, and
+the bench also shows C1 ending a four-cycle preset within 0.06, 0.89 and 0.31 mV of 0.5 vdd. The IP draws 1.451 mW at typical
 in lock at N = 24, of which the ring with its band DAC takes 1.140 mW and
 the window comparator with its 20 kOhm ladder 0.030 mW, against 2.43 mW
 with the 400 Ohm ladder before (datasheet, section 5.8).
