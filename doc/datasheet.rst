@@ -341,7 +341,7 @@ reference cycles after the write, and with all bands too fast (scale
 5. Electrical characteristics
 =============================
 
-The figures in this section come from one CI run at tree 00c7fe6
+The figures in this section come from one CI run at tree b46f26b
 (``taskset -c 0,1 bash .ci/run`` on a fresh clone with HOME empty), whose
 run folders are ``build/signoff/achtileclock/spec/BENCH/CORNER``. Its last
 line was SIGNOFF OPEN, as the six rows that later work builds stand in the
@@ -350,12 +350,7 @@ specification's, or the locked configuration's for comparator_offset and
 the stretch rows. No analog block is drawn on ASAP7, so no figure comes from
 an extracted layout. The source column gives the bench and whether the
 figure comes from the schematic, from the model or is an estimate. A corner
-at which a row is not judged reads n/a. The divider was mended after that
-run, and the model, loop and divider benches were run again one at a time
-with ``signoff sim`` in a clean clone of tree d0a931d. Their figures equal
-those of the CI run except the power, the agreement at slow, the cold start
-with passives 20 % high and the power by block, which are given from those
-runs and marked d0a931d, and the divider row of section 5.7, which is new.
+at which a row is not judged reads n/a.
 
 5.1 Oscillator
 --------------
@@ -368,9 +363,9 @@ Its rows are listed below.
 Row                   Limit         Typical  Slow     Fast     Source
 ====================  ============  =======  =======  =======  ===============
 range_low (GHz)       at most 3.0   1.912    1.857    2.150    vco, schematic
-range_high (GHz)      at least 6.0  7.354    6.544    8.262    vco, schematic
-band_overlap (%)      at least 30   55.16    47.01    62.66    vco, schematic
-kvco_ratio            at most 2.0   1.153    1.322    1.111    vco, schematic
+range_high (GHz)      at least 6.0  7.357    6.544    8.261    vco, schematic
+band_overlap (%)      at least 30   55.28    47.03    62.57    vco, schematic
+kvco_ratio            at most 2.0   1.157    1.318    1.107    vco, schematic
 ====================  ============  =======  =======  =======  ===============
 
 5.2 Loop dynamics
@@ -432,10 +427,8 @@ ten reference cycles after the divider's release. The rows are listed below.
 =========================  ============  =======  =======  =======  ======================
 Row                        Limit         Typical  Slow     Fast     Source
 =========================  ============  =======  =======  =======  ======================
-power (mW)                 at most 20    1.451    n/a      n/a      loop, transistor run,
-                                                                    d0a931d
-power_goal (mW)            at most 1.5,  1.451    n/a      n/a      loop, transistor run,
-                                                                    d0a931d
+power (mW)                 at most 20    1.451    n/a      n/a      loop, transistor run
+power_goal (mW)            at most 1.5,  1.451    n/a      n/a      loop, transistor run
                            stretch
 lock_typical (ps)          at most 10    2.523    n/a      n/a      loop, settling run
 lock_typical_division      24            24       n/a      n/a      loop, transistor run
@@ -444,15 +437,14 @@ lock (ps)                  at most 10    2.523    2.143    1.553    loop, settli
 lock_division              24            24       24       24       loop, transistor run
 lock_correction            at least 1    1        1        1        loop, transistor run
 model_agreement (%)        at most 20    4.14     4.42     5.01     loop, both runs
-                                                                    against the model,
-                                                                    d0a931d
+                                                                    against the model
 =========================  ============  =======  =======  =======  ======================
 
 lock is the peak-to-peak phase error over the last 16 reference cycles of
 the settling run, and model_agreement the larger gap of the two runs from
 the model's response, as a share of the step, with the band table's own ring
 in the model for both runs. The transistor run's ring ran +44, +384 and
--131 ppm off the table before its PFD started (d0a931d). At fast the
+-131 ppm off the table before its PFD started. At fast the
 transistor run stopped with "timestep too small" at its 2.5 ps bound and
 passed at 2 ps, which the bench takes on its own. The lock_typical rows are the
 lock rows held at typical alone.
@@ -467,7 +459,7 @@ test runs the logic in Icarus. The rows are listed below.
 ==============  ===========  =======  ========================================
 Row             Limit        Figure   Source
 ==============  ===========  =======  ========================================
-logic_passed    at least 6   13       logic bench, model, calibration failure
+logic_passed    at least 6   21       logic bench, model, calibration failure
                                       cases among them
 logic_failed    at most 0    0        logic bench, model
 logic_reset     at most 0    0        Icarus reset test, unknown outputs
@@ -488,15 +480,15 @@ LVS figure is given, because the flow's ``make lvs`` fails as installed
 Row                Limit        Figure   Quantity
 =================  ===========  =======  ==========================================
 flow_derate        at least 5   5        Derate applied early and late (%)
-flow_setup_slow    at least 0   0.690    Worst setup slack at slow (ns)
-flow_hold_slow     at least 0   0.105    Worst hold slack at slow (ns)
-flow_setup_fast    at least 0   0.857    Worst setup slack at fast (ns)
-flow_hold_fast     at least 0   0.047    Worst hold slack at fast (ns)
+flow_setup_slow    at least 0   0.213    Worst setup slack at slow (ns)
+flow_hold_slow     at least 0   0.100    Worst hold slack at slow (ns)
+flow_setup_fast    at least 0   0.848    Worst setup slack at fast (ns)
+flow_hold_fast     at least 0   0.046    Worst hold slack at fast (ns)
 flow_route         at most 0    0        Detailed-route violations
 =================  ===========  =======  ==========================================
 
-The routed logic holds 2341 instances without fill, 255.6 um2 of cells in a
-555.6 um2 core.
+The routed logic holds 5846 instances without fill, 647.7 um2 of cells in a
+1461.7 um2 core.
 
 5.7 Rows at crossings
 ---------------------
@@ -510,15 +502,13 @@ for the divider, as listed below.
 Row                          Point                        Limit             Figure   Source
 ===========================  ===========================  ================  =======  ================
 bandwidth_low_slow_cold      slow, -40 C                  at least 3.0 MHz  4.378    model
-cold_start_fast_passives     fast, rscale and cscale 1.2  at most 15 us     2.628    model, d0a931d
+cold_start_fast_passives     fast, rscale and cscale 1.2  at most 15 us     2.628    model
 reference_spur_slow_cold     slow, -40 C                  at most -35 dBc   -86.39   spur, schematic
 static_phase_slow_cold       slow, -40 C                  at most 60 ps     25.24    phase, schematic
 divider_fast_hot             fast, 125 C, 0.665 V         at most 0         0        divider,
-                                                          settings                   schematic,
-                                                                                     d0a931d
+                                                          settings                   schematic
 divider_fast_hot             fast, 125 C, 0.735 V         at most 0         0        divider,
-                                                          settings                   schematic,
-                                                                                     d0a931d
+                                                          settings                   schematic
 ===========================  ===========================  ================  =======  ================
 
 5.8 Supporting figures
@@ -534,8 +524,8 @@ figures from the comparator bench.
 =====================================  ===============  ===============  ===============
 Figure                                 Typical          Slow             Fast
 =====================================  ===============  ===============  ===============
-Band step (MHz)                        122 to 213       99 to 201        136 to 231
-KVCO over the bands in use (GHz/V)     2.11 to 2.43     1.40 to 1.85     2.89 to 3.21
+Band step (MHz)                        117 to 213       98 to 201        136 to 232
+KVCO over the bands in use (GHz/V)     2.10 to 2.43     1.40 to 1.85     2.90 to 3.21
 pbias step at a band switch (uV)       16.2             17.7             23.2
 VL, VH (mV)                            243.5, 453.5     231.3, 431.6     254.4, 476.1
 Band at N = 24                         22               27               18
@@ -569,7 +559,7 @@ The supply power of each block in lock at N = 24 comes from the loop
 bench's transistor run, over the same last eight reference cycles as the
 power row. Each block's supply pins are fed through a 0 V source of their
 own in a copy of the parent, and the blocks add up to the whole. The table
-below gives it in mW, from the runs at tree d0a931d.
+below gives it in mW.
 
 ==============================  =======  =======  =======
 Block                           Typical  Slow     Fast
@@ -596,7 +586,7 @@ Each local net carries an estimated wire load of 0.15 fF. The record
 achtileclock margins at doubled wire load (doc/wire_load.rst) reruns the
 benches at their corners with 0.3 fF on each net (``make wire_load``, run
 folders under ``build/wire_load``) and sets each figure against the CI run
-at tree 9310904, which gave the same figures as the run of section 5. The
+at tree 9310904. The
 table below gives each row's figure at the doubled load and its margin at
 the estimated load, in the row's unit. The loop rows at fast come from the
 bench's rerun of its transistor run at a 2.0 ps step bound.
@@ -730,7 +720,7 @@ record, section 9.
 ========
 
 Every plot is drawn from the run folders of the CI run of section 5 (tree
-00c7fe6), under ``build/signoff/achtileclock/spec``. The first three come
+b46f26b), under ``build/signoff/achtileclock/spec``. The first three come
 from schematic runs and the last from the routed layout.
 
 .. figure:: tuning_curves.png
@@ -766,24 +756,34 @@ the locked configuration's rows of the project's own, comparator_offset
 and the stretch row power_goal are met, and the stretch row jitter_goal
 (0.7 ps) is missed at 1.908 ps, which gates nothing. The list of open
 items that CI prints (signoff/pending) holds the rows that later work
-builds and two items of the project's own, each with its records, as
-listed below.
+builds, the cells, faults and runs that they wait for, and two items of the
+CI budget, each with its records, as listed below.
 
-====================  ========================================================
-Item                  Reason
-====================  ========================================================
-drift_lock_drops,     Not built yet. The fine trim, the tracking logic and the
-drift_frequency       drift bench come next.
-relock_drift          Not built yet. The drift-aware presets and the drift
-                      bench come next.
-supply_pushing        Not built yet. The supply rejection of the ring and its
-                      current feed comes after the drift tracking.
-duty_low, duty_high   Not built yet. The duty-cycle measurement and its repair
-                      come after the drift tracking.
-ci_wall               CI took 108.9 minutes under ``taskset -c 0,1`` at
-                      00c7fe6, within the 110 minutes of a landing, against
-                      the 30-minute aim.
-ci_cpu                The benches took 214.9 CPU minutes by their own counts
-                      against budgets summing to 179.5, after three recorded
-                      attempts (achtileclock design failure notes, section 9).
-====================  ========================================================
+======================  ======================================================
+Item                    Reason
+======================  ======================================================
+drift_lock_drops,       The tracking logic, the model's trim and the drift
+drift_frequency,        bench are built and run by ``make drift`` on the
+relock_drift            model, but the transistor trim and the inner
+                        comparators are not in the IP's decks, so the bench
+                        is not in the sign-off. relock_drift took 1.716 us
+                        in its first attempt (tree facce81, model, typical).
+supply_pushing          Not built yet. The supply rejection of the ring and
+                        its current feed comes after the drift tracking.
+duty_low, duty_high     Not built yet. The duty-cycle measurement and its
+                        repair come after the drift tracking.
+trim_dac,               Designed and measured on their own branches, not in
+dead_band_comparators   the IP's decks yet.
+tracking_fault,         Wait for the trim in the decks and the drift bench in
+model_centring,         the sign-off.
+loop_lock_point,
+trim_transistor_run
+ci_wall                 CI took 80.4 minutes under ``taskset -c 0,1`` at
+                        b46f26b, within the 110 minutes of a landing,
+                        against the 30-minute aim.
+ci_cpu                  The benches and ``make test`` took 150.3 CPU minutes
+                        at b46f26b against budgets summing to 179.5, but the
+                        flow took 11.3 against its 9.5 and the divider bench
+                        has no budget yet (achtileclock design failure
+                        notes, section 9).
+======================  ======================================================

@@ -1467,6 +1467,9 @@ Tree                        Change                                 CPU (min)   W
 stopped after 32 minutes    breakpoints, cold settling chgtol                  after 32
 00c7fe6, two cores          half the cores a bench, loop runs one  216.1       108.9
                             after the other, make test ahead
+56a5fe3, two cores          tracking logic, flow on one routing    117.4       61.8
+                            thread, divider bench
+b46f26b, two cores          documents only, same benches           151.2       80.4
 ==========================  =====================================  ==========  ========
 
 The run at 4c5d976 was the landing run of the work so far on a machine of

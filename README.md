@@ -46,17 +46,11 @@ results of the last CI run and how to run the work.
 
 The table below gives every figure that the sign-off judges, at each corner,
 from one CI run (`taskset -c 0,1 bash .ci/run` on a fresh clone with HOME
-empty, tree 00c7fe6, run folders under
+empty, tree b46f26b, run folders under
 `build/signoff/achtileclock/spec/BENCH/CORNER`). Its last line was SIGNOFF
 OPEN: every row was met except the six that later work builds, which stand
-in `signoff/pending`. The divider's 2/3 cell and input gate were mended
-after that run (design notes, sections 2.10 to 2.13), so the model, loop
-and divider benches were run again one at a time with `signoff sim` at tree
-d0a931d. Their figures equal those of the CI run except the power, the
-agreement at slow and the divider row, which the table gives from those
-runs.
-Every transistor figure comes from the schematic, since nothing analog is
-drawn on ASAP7. The vco rows come from transistor runs of the oscillator
+in `signoff/pending`. Every transistor figure comes from the schematic,
+since nothing analog is drawn on ASAP7. The vco rows come from transistor runs of the oscillator
 chain, and the loop-dynamics rows from the real-number model fitted at the
 same corner to transistor runs of the blocks (model bench). The lock rows
 come from the loop bench, whose settling run holds every block on
@@ -71,9 +65,9 @@ parasitics extracted from it.
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
 | range_low (GHz) | at most 3.0 | 1.912 | 1.857 | 2.150 | vco bench |
-| range_high (GHz) | at least 6.0 | 7.354 | 6.544 | 8.262 | vco bench |
-| band_overlap (%) | at least 30 | 55.2 | 47.0 | 62.7 | vco bench |
-| kvco_ratio | at most 2.0 | 1.153 | 1.322 | 1.111 | vco bench |
+| range_high (GHz) | at least 6.0 | 7.357 | 6.544 | 8.261 | vco bench |
+| band_overlap (%) | at least 30 | 55.3 | 47.0 | 62.6 | vco bench |
+| kvco_ratio | at most 2.0 | 1.157 | 1.318 | 1.107 | vco bench |
 | bandwidth_low (MHz) | at least 3.0 | 4.88 | 4.04 | 5.58 | model bench |
 | bandwidth_high (MHz) | at most 9.0 | 5.61 | 4.78 | 6.16 | model bench |
 | phase_margin (deg) | at least 55 | 61.1 | 60.7 | 60.1 | model bench |
@@ -88,17 +82,17 @@ parasitics extracted from it.
 | lock, residual (ps) | at most 10 | 2.52 | 2.14 | 1.55 | loop bench, settling run |
 | lock_division | 24 | 24.000 | 24.000 | 24.000 | loop bench, transistor run |
 | lock_correction | 1 | 1 | 1 | 1 | loop bench, transistor run |
-| model_agreement (%) | at most 20 | 4.14 | 4.42 | 5.01 | loop bench, both runs against the model, table's ring (d0a931d) |
-| power (mW) | at most 20 | 1.451 | - | - | loop bench, transistor run (d0a931d) |
-| power_goal (mW) | at most 1.5, stretch | 1.451 | - | - | loop bench, transistor run (d0a931d) |
-| logic_passed | at least 6 | 13 | - | - | logic bench (model, typical) |
+| model_agreement (%) | at most 20 | 4.14 | 4.42 | 5.01 | loop bench, both runs against the model, table's ring |
+| power (mW) | at most 20 | 1.451 | - | - | loop bench, transistor run |
+| power_goal (mW) | at most 1.5, stretch | 1.451 | - | - | loop bench, transistor run |
+| logic_passed | at least 6 | 21 | - | - | logic bench (model, typical) |
 | logic_failed | 0 | 0 | - | - | logic bench |
 | logic_reset | 0 | 0 | - | - | Icarus reset test |
 | flow_derate (%) | at least 5 | 5 | - | - | flow bench, final SDC |
-| flow_setup (ns) | at least 0 | - | 0.690 | 0.857 | flow bench, routed layout |
-| flow_hold (ns) | at least 0 | - | 0.105 | 0.047 | flow bench, routed layout |
+| flow_setup (ns) | at least 0 | - | 0.213 | 0.848 | flow bench, routed layout |
+| flow_hold (ns) | at least 0 | - | 0.100 | 0.046 | flow bench, routed layout |
 | flow_route | 0 | 0 | - | - | flow bench, detailed route |
-| divider_fast_hot (settings) | at most 0 | - | - | 0, 0 | divider bench, fast at 125 C, 0.665 and 0.735 V (d0a931d) |
+| divider_fast_hot (settings) | at most 0 | - | - | 0, 0 | divider bench, fast at 125 C, 0.665 and 0.735 V |
 
 The relock and cold_start figures, at the crossings too, were taken with
 CTRL.track clear. The reset value and the driver set track, which adds the
@@ -112,9 +106,8 @@ project's own configuration hold benches at crossings where they
 once stopped or miscounted (crossings record, section 9). They gave
 4.38 MHz for bandwidth_low and -86.4 dBc and 25.2 ps for the spur and static
 phase at slow and -40 C, and 2.63 us of cold start at fast with the passives
-20 % high (d0a931d). The divider bench, with fast devices at 125 C, missed
-no setting of N = 12 to 24 at 0.665 V or at 0.735 V (row divider_fast_hot,
-d0a931d).
+20 % high. The divider bench, with fast devices at 125 C, missed no
+setting of N = 12 to 24 at 0.665 V or at 0.735 V (row divider_fast_hot).
 
 The runs lock at N = 24 in the measured band whose lock point lies nearest
 vmid: band 22 at 382 mV at typical (139 mV above VL, 71 mV below VH), band 27
@@ -180,14 +173,16 @@ At fast the loop bench's transistor run stopped at the doubled load and
 met every lock row when rerun at a 2.0 ps bound, which the bench now does
 by itself. The doubled-load runs are in `build/wire_load`.
 
-The CI run at 00c7fe6 ran under `taskset -c 0,1`, as on a machine of two
-cores, and took 108.9 minutes of wall time and 216.1 CPU minutes by its
-own total, within the 110 minutes that a landing allows and against an aim
-of 30 minutes. `make test` took 6.9 minutes ahead of the sign-off, the
-sign-off's rows 5029 s and its faults 1079 s. By the benches' own counts
-the loop bench cost 65.6 CPU minutes, the model bench 34.0, the oscillator
-bench 24.7 and the faults 35.3, and the whole 214.9 against a budget of
-179.5 (design notes, section 9). The CI time and the CPU budget stand in
+The CI run at b46f26b ran under `taskset -c 0,1`, as on a machine of two
+cores, and took 80.4 minutes of wall time and 151.2 CPU minutes by its own
+total, within the 110 minutes that a landing allows and against an aim of
+30 minutes. `make test` took 7.3 minutes ahead of the sign-off, the
+sign-off's rows 3611 s and its faults 758 s. By the benches' own counts the
+loop bench cost 39.7 CPU minutes, the model bench 18.6, the divider bench
+14.9, the oscillator bench 12.6, the flow 11.3 and the faults 19.4, and
+with `make test` (11.6 by `time`) the whole 150.3 against budgets summing
+to 179.5, in which the flow has 9.5 and the divider bench none yet (design
+notes, section 9). The CI time and the CPU budget stand in
 the pending list with their records. The four planted faults were caught:
 the logic's single-sample debounce step (logic_failed 2), a crossed pump
 bank weight (bandwidth_low 1.28 MHz at slow), a pump up source built of two
