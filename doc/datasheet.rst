@@ -301,10 +301,10 @@ enters SETTLE directly, with no preset and no divider restart, and n and
 code change at the edge of the write. A warm write suits firmware that
 retunes at a known lock point. In the logic bench a warm write from N = 14
 to 15 at band 10 settled in 0.44 us (model, typical parameters). A write
-with warm set and no valid code acts as a cold start. Through the bring-up driver, cold relocks
-between N = 24, 12 and 18 showed lock 0.540 us after the write and warm
-ones 0.276 us after it, read by polling STATUS every 8 reference cycles
-(bring-up driver record, section 5.2).
+with warm set and no valid code acts as a cold start. Through the bring-up
+driver, cold relocks between N = 24, 12 and 18 showed lock 0.540 us after
+the write and warm ones 0.276 us after it, read by polling STATUS every 8
+reference cycles (bring-up driver record, section 5.2).
 
 4.3 Loss of lock
 ----------------
@@ -781,9 +781,9 @@ trim_transistor_run
 ci_wall                 CI took 80.4 minutes under ``taskset -c 0,1`` at
                         b46f26b, within the 110 minutes of a landing,
                         against the 30-minute aim.
-ci_cpu                  The benches and ``make test`` took 150.3 CPU minutes
-                        at b46f26b against budgets summing to 179.5, but the
-                        flow took 11.3 against its 9.5 and the divider bench
-                        has no budget yet (achtileclock design failure
-                        notes, section 9).
+ci_cpu                  The benches, faults and ``make test`` took 150.3 CPU
+                        minutes at b46f26b against budgets summing to 179.5,
+                        but the flow took 11.3 against its 9.5 and the
+                        divider bench has no budget yet (achtileclock design
+                        failure notes, section 9).
 ======================  ======================================================
